@@ -1,0 +1,44 @@
+stb_dm bench: differential loop gain by Tian's double injection
+
+.include rig.spice
+.include inputs.spice
+
+* Built from the blocks with the top-level wiring, because the probes sit
+* between the summing nodes and the OTA inputs, which the top level hides.
+.param inject=0
+xota  vdd vss gip gin outn outp vbp vbpc vbnc vbn vcmc fc_ota
+xcmfb vdd vss outn outp vcmref vbp vbf vcmc cmfb
+xbias vdd vss iref vbp vbpc vbnc vbn vbf pup bias_gen
+xfb   inp inn sump sumn outp outn vcmref pup vdd vss feedback
+.include ../netlist/wire_loads.spice
+
+* probes, voltage injection then current injection, opposite on each side
+vtp   gip    sumn   dc 0 ac {0.5 - 0.5 * inject}
+vtn   gin    sump   dc 0 ac {-0.5 + 0.5 * inject}
+itp   vss    sumn   dc 0 ac {0.5 * inject}
+itn   vss    sump   dc 0 ac {-0.5 * inject}
+
+.include ../netlist/doofold.spice
+
+.control
+save gip gin sump sumn vtp#branch vtn#branch
+ac dec 20 1k 1g
+alterparam inject=1
+reset
+ac dec 20 1k 1g
+
+* Tian's loop gain from the differential quantities
+let tv  = -(ac1.v(sumn) - ac1.v(sump)) / (ac1.v(gip) - ac1.v(gin))
+let iy  = -(ac2.i(vtp) - ac2.i(vtn))
+let ti  = (1 - iy) / iy
+let t   = (tv * ti - 1) / (tv + ti + 2)
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+meas ac f_cross when tdb=0
+meas ac phase find tph at=f_cross
+let pm_deg = 180 + phase
+let fc_mhz = f_cross / 1e6
+print pm_deg fc_mhz
+.endc
+
+.end

@@ -1,0 +1,47 @@
+* ------------------------------------------------------------------------------
+* bias_gen.spice   Wide-swing cascode bias and power-up pulse
+* ------------------------------------------------------------------------------
+
+.subckt bias_gen vdd vss iref vbp vbpc vbnc vbn vbf pup
+
+* reference diode
+xnr0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=20    l=2    nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2      $ unit sink, takes the reference
+
+* load bias
+xnr1 vbp  iref vss vss sky130_fd_pr__nfet_01v8 w=20    l=2    nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2      $ same unit as xnr0
+xpc1 vbp  vbpc np1 np1 sky130_fd_pr__pfet_01v8 w=40    l=1    nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7      $ load cascode density, so load Vsd matches
+xp1  np1  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=40    l=2    nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7      $ unit source, 10 uA
+
+* sink bias
+* vbn is mirrored back from vbp, not from iref, so the fold sinks track the PMOS sources.
+xp3  np3  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=40    l=2    nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7      $ unit source, 10 uA
+xpc3 vbn  vbpc np3 np3 sky130_fd_pr__pfet_01v8 w=40    l=1    nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7      $ same as xpc1
+xnc3 vbn  vbnc nn3 vss sky130_fd_pr__nfet_01v8 w=13.33 l=1    nf=2 ad=1.93 as=3.87 pd=13.9 ps=27.8    $ fold cascode density, so sink Vds matches
+xn3  nn3  vbn  vss vss sky130_fd_pr__nfet_01v8 w=40    l=4    nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7      $ unit of the fold sinks, 10 uA
+
+* PMOS cascode bias
+xnr2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=20    l=2    nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2      $ same unit as xnr0
+xpd  vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=6.5   l=2    nf=1 ad=1.88 as=1.88 pd=13.6 ps=13.6    $ Vsg of cascode plus 0.26 V load Vsd
+
+* NMOS cascode bias
+xp2  vbnc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=40    l=2    nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7      $ unit source, 10 uA
+xnd  vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.85  l=4    nf=1 ad=0.536 as=0.536 pd=4.28 ps=4.28  $ Vgs of cascode plus 0.25 V sink Vds
+
+* follower sink bias
+xp4  vbf  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=40    l=2    nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7      $ unit source, 10 uA
+xnf  vbf  vbf  vss vss sky130_fd_pr__nfet_01v8 w=20    l=2    nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2      $ unit of the follower sinks
+
+* power-up timer
+* xct charges from empty once vbp forms; pup falls when it crosses the threshold of xi1.
+xpt  vc   vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=1     l=20   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ about 50 nA from vbp
+xct  vc   vss          sky130_fd_pr__cap_mim_m3_1 w=22    l=22                                         $ about 1 pF, 10 us after the ramp
+
+* inverter chain
+xi1n i1   vc   vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=2    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long L limits crowbar on slow ramp
+xi1p i1   vc   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42  l=2    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long L limits crowbar on slow ramp
+xi2n i2   i1   vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum size
+xi2p i2   i1   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ twice xi2n for a mid threshold
+xi3n pup  i2   vss vss sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ drives about 20 fF
+xi3p pup  i2   vdd vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ drives about 20 fF
+
+.ends bias_gen

@@ -1,0 +1,46 @@
+* ------------------------------------------------------------------------------
+* cmfb.spice   Follower-sensed continuous-time common-mode loop
+* ------------------------------------------------------------------------------
+
+.subckt cmfb vdd vss vop von vcmref vbp vbf vcmc
+
+* sense followers
+xmfp  vdd  vop  sp   sp   sky130_fd_pr__nfet_01v8_lvt l=0.5 w=60  nf=6  ad=8.7   as=11.6  pd=61.74  ps=82.32   $ 10 uA in weak inversion for the least Vgs
+xmfn  vdd  von  sn   sn   sky130_fd_pr__nfet_01v8_lvt l=0.5 w=60  nf=6  ad=8.7   as=11.6  pd=61.74  ps=82.32   $ same as xmfp
+xmbp  sp   vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ one bias unit, 10 uA
+xmbn  sn   vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ same as xmbp
+
+* averaging
+xrap  sp   sc   vss       sky130_fd_pr__res_high_po   w=0.35 l=215                                             $ 200 kohm keeps follower current within 10%
+xran  sn   sc   vss       sky130_fd_pr__res_high_po   w=0.35 l=215                                             $ same as xrap
+xcap  sp   sc             sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                              $ 0.25 pF carries the average past the error amplifier's gate pole
+xcan  sn   sc             sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                              $ same as xcap
+
+* reference replica
+xmfr  vdd  vcmref sr sr   sky130_fd_pr__nfet_01v8_lvt l=0.5 w=60  nf=6  ad=8.7   as=11.6  pd=61.74  ps=82.32   $ matches xmfp
+xmbr  sr   vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ matches xmbp
+
+* error amplifier
+xmet  ea   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=160 nf=16 ad=23.2  as=26.1  pd=164.64 ps=185.22  $ 4 bias units, 40 uA
+xmes  da   sc   ea   ea   sky130_fd_pr__pfet_01v8_lvt l=1   w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9   $ lvt for headroom under a 0.3 V gate at ss_cold
+xmer  vcmc sr   ea   ea   sky130_fd_pr__pfet_01v8_lvt l=1   w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9   $ same as xmes
+xmda  da   da   vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9   $ balances xmdc
+xmdc  vcmc vcmc vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=120 nf=12 ad=17.4  as=20.3  pd=123.48 ps=144.06  $ 30 uA, 3 times the OTA's controlled sinks, wide to keep xmer's drain low
+
+* integrating trim
+* A slow second path integrates the same error on xcti and steers up to
+* 20 uA into the vcmc diode. It removes the static common-mode error that the
+* fast path leaves, and crosses over near 0.3 MHz, far below the loop's
+* crossover. The steering pair compares vi with dm, so the integrator rests
+* with its mirror balanced.
+xmit  it   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=1   nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58    $ a fortieth of a bias unit, 0.25 uA, for low gm
+xmi1  vi   sc   it   it   sky130_fd_pr__pfet_01v8_lvt l=2   w=2   nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ small pair, low gm
+xmi2  dm   sr   it   it   sky130_fd_pr__pfet_01v8_lvt l=2   w=2   nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ same as xmi1
+xmm2  dm   dm   vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=4   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ mirror diode, long L for ro, weak inversion keeps dm low
+xmm1  vi   dm   vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=4   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ same as xmm2
+xcti  vi   vss            sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5                                            $ 2 pF integrator
+xmjt  jt   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9   $ 2 bias units, 20 uA steering range
+xmja  vcmc vi   jt   jt   sky130_fd_pr__pfet_01v8_lvt l=1   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ lvt for headroom under gates near 0.65 V
+xmjb  vss  dm   jt   jt   sky130_fd_pr__pfet_01v8_lvt l=1   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ same as xmja
+
+.ends cmfb

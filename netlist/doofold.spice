@@ -1,0 +1,25 @@
+* ------------------------------------------------------------------------------
+* doofold.spice   Doofold ADC driver top level
+* ------------------------------------------------------------------------------
+
+.include fc_ota.spice
+.include cmfb.spice
+.include bias_gen.spice
+.include feedback.spice
+
+.subckt doofold vdd vss inp inn outp outn vcmref iref
+
+* amplifier and common-mode loop
+xota  vdd vss sumn sump outn outp vbp vbpc vbnc vbn vcmc fc_ota
+xcmfb vdd vss outn outp vcmref vbp vbf vcmc cmfb
+
+* bias
+xbias vdd vss iref vbp vbpc vbnc vbn vbf pup bias_gen
+
+* feedback network
+xfb   inp inn sump sumn outp outn vcmref pup vdd vss feedback
+
+* wire loads of schematic-only blocks
+.include wire_loads.spice
+
+.ends doofold

@@ -1,0 +1,34 @@
+* ------------------------------------------------------------------------------
+* fc_ota.spice   Fully differential PMOS-input folded-cascode OTA
+* ------------------------------------------------------------------------------
+
+.subckt fc_ota vdd vss vip vin vop von vbp vbpc vbnc vbn vcmc
+
+* tail
+xmt   tail vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=400 nf=40 ad=58    as=60.9  pd=411.6  ps=432.18  $ 10 bias units, 100 uA, Vdsat near 0.12 V
+
+* input pair
+xmip  fp   vip  tail tail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=400 nf=40 ad=58    as=60.9  pd=411.6  ps=432.18  $ weak inversion, W/L 800 leaves the tail 0.2 V at ss_cold
+xmin  fn   vin  tail tail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=400 nf=40 ad=58    as=60.9  pd=411.6  ps=432.18  $ same as xmip
+
+* folding sinks, fixed share
+xmsp  fp   vbn  vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=280 nf=28 ad=40.6  as=43.5  pd=288.12 ps=308.7   $ 7 bias units, 70 uA, 1100 um2 for flicker
+xmsn  fn   vbn  vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=280 nf=28 ad=40.6  as=43.5  pd=288.12 ps=308.7   $ same as xmsp
+
+* folding sinks, common-mode share
+xmkp  fp   vcmc vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=40  nf=4  ad=5.8   as=8.7   pd=41.16  ps=61.74   $ 10 uA, a third of the vcmc diode
+xmkn  fn   vcmc vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=40  nf=4  ad=5.8   as=8.7   pd=41.16  ps=61.74   $ same as xmkp
+
+* folding cascodes
+xmcp  von  vbnc fp   vss  sky130_fd_pr__nfet_01v8     l=1   w=40  nf=4  ad=5.8   as=8.7   pd=41.16  ps=61.74   $ 30 uA, gm ro near 150 to lift the fold node
+xmcn  vop  vbnc fn   vss  sky130_fd_pr__nfet_01v8     l=1   w=40  nf=4  ad=5.8   as=8.7   pd=41.16  ps=61.74   $ same as xmcp
+
+* load cascodes
+xmqp  von  vbpc lp   lp   sky130_fd_pr__pfet_01v8     l=1   w=120 nf=12 ad=17.4  as=20.3  pd=123.48 ps=144.06  $ well on source keeps Vsg near 1.1 V at ss_cold
+xmqn  vop  vbpc ln   ln   sky130_fd_pr__pfet_01v8     l=1   w=120 nf=12 ad=17.4  as=20.3  pd=123.48 ps=144.06  $ same as xmqp
+
+* loads
+xmlp  lp   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=120 nf=12 ad=17.4  as=20.3  pd=123.48 ps=144.06  $ 3 bias units, 30 uA
+xmln  ln   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=120 nf=12 ad=17.4  as=20.3  pd=123.48 ps=144.06  $ same as xmlp
+
+.ends fc_ota
