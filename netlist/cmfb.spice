@@ -34,10 +34,10 @@ xmdc  vcmc vcmc vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=120 nf=12 ad=17.4 
 * crossover. The steering pair compares vi with dm, so the integrator rests
 * with its mirror balanced.
 xmit  it   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=1   nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58    $ a fortieth of a bias unit, 0.25 uA, for low gm
-xmi1  vi   sc   it   it   sky130_fd_pr__pfet_01v8_lvt l=2   w=2   nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ small pair, low gm
-xmi2  dm   sr   it   it   sky130_fd_pr__pfet_01v8_lvt l=2   w=2   nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ same as xmi1
-xmm2  dm   dm   vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=4   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ mirror diode, long L for ro, weak inversion keeps dm low
-xmm1  vi   dm   vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=4   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ same as xmm2
+xmi1  vi   sc   it   it   sky130_fd_pr__pfet_01v8_lvt l=4   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ 80 um2 for matching, its offset moves the common mode
+xmi2  dm   sr   it   it   sky130_fd_pr__pfet_01v8_lvt l=4   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ same as xmi1
+xmm2  dm   dm   vss  vss  sky130_fd_pr__nfet_01v8     l=10  w=8   nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ mirror diode, 80 um2 for matching, weak inversion keeps dm low
+xmm1  vi   dm   vss  vss  sky130_fd_pr__nfet_01v8     l=10  w=8   nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ same as xmm2
 xcti  vi   vss            sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5                                            $ 2 pF integrator
 xmjt  jt   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9   $ 2 bias units, 20 uA steering range
 xmja  vcmc vi   jt   jt   sky130_fd_pr__pfet_01v8_lvt l=1   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ lvt for headroom under gates near 0.65 V

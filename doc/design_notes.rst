@@ -1,0 +1,92 @@
+=====================
+Doofold design notes
+=====================
+
+1. Design failures
+==================
+
+Each entry gives what was seen, the bench and corner, the cause and the fix.
+Figures are from the schematic netlist.
+
+1.1 Common-mode error of 21 mV
+------------------------------
+
+The first common-mode loop left the outputs at 0.821 V in op at tt, with an
+error amplifier loaded by diodes. A diode-loaded stage gives the loop a
+transconductance of at most the controlled sink current over 2nUt, so every
+microampere of mismatch between the NMOS and PMOS mirrors costs several
+millivolts. A slow integrating path now trims the vcmc diode current, and the
+bias mirrors carry cascode replicas so that their units see the OTA's Vds.
+op now gives 0.8003 to 0.8013 V over the corners.
+
+1.2 False operating point at ff_hot
+-----------------------------------
+
+op at ff_hot settled with the outputs at 0.28 V and Vds/Vdsat of 0.03. The
+first trim injector was a PMOS whose gate could rise no higher than the slow
+amplifier's tail node, so at 1.98 V it could not turn off and forced 26 uA
+into the vcmc diode. The injector is now a steering pair with a 20 uA tail,
+which bounds the trim current and compares the integrator output with the
+mirror node, so the mirror rests balanced.
+
+1.3 Input noise of 24.8 uVrms
+-----------------------------
+
+noise at tt gave 24.8 uVrms against 15. Flicker noise of the folding sinks
+dominated: the controlled share was 20 um2 and the fixed share 240 um2. The
+fixed sinks are now 280/4 (1100 um2) and the controlled share carries 10 uA
+in 40/4, which gives 12.2 uVrms at tt and 13.5 uVrms at ff_hot.
+
+1.4 Common-mode phase margin of 54 degrees
+------------------------------------------
+
+stb_cm at tt gave 54 degrees. The 200 kohm averaging resistors and the
+80 um2 gate of the error amplifier made a pole near 3 MHz on the averaged
+node. A 0.25 pF MIM across each resistor carries the average past it, which
+gave 79 degrees before the later changes and 61.8 degrees worst now.
+
+1.5 Vds/Vdsat of 1.2 in the error amplifier at ff_hot
+-----------------------------------------------------
+
+op at ff_hot gave 1.20 on the error amplifier's output device, whose drain
+sat on the vcmc diode. The vcmc diode was widened to 120/4 and the
+controlled sinks to 40/4, which lowers vcmc by about 40 mV; the slow mirror
+was moved into weak inversion for the same reason. The least figure is now
+1.567 at ff_hot.
+
+1.6 Start-up with mismatch missed the common mode
+-------------------------------------------------
+
+One of five start-up samples at tt ended with the common mode at 0.783 V.
+The integrating pair was 2/2, whose threshold mismatch moves the common
+mode one to one. The pair is now 20/4 and its mirror 8/10, and the five
+samples settle in 2.0 to 3.9 us.
+
+1.7 Pseudo-resistor too leaky at ff_hot
+---------------------------------------
+
+A stack of two back-to-back pfet_01v8_hvt pairs gave 0.46 Tohm and 0.45 pA
+at 0.35 V at ff_hot. At 85 C the drain junctions, not the channels, set the
+stack current, and longer channels did not help. Five pairs give 1.16 Tohm
+and 0.26 pA.
+
+2. Open problems
+================
+
+2.1 Swing rows
+--------------
+
+step misses swing_low (0.399 V at ss_cold, 0.435 V at tt) and swing_high
+(1.160 V at ff_cold). The output common mode settles 15 mV low at tt and
+49 mV low at ss_cold with the outputs at 0.45 and 1.15 V, because the sense
+follower on the low output runs out of range, and it sags to 0.716 V during
+the slew at tt. The rows are on the pending list.
+
+2.2 Output offset
+-----------------
+
+The offset stretch row gives 44 mV at 3 sigma at tt. The junction of each
+summing-node switch to its well on vcmref conducts about 1 pS in ngspice,
+comparable with the pseudo-resistor stack, so the DC loop no longer has unity
+gain and multiplies the OTA offset. The row gates nothing and is recorded
+here.
