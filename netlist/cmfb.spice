@@ -4,9 +4,28 @@
 
 .subckt cmfb vdd vss vop von vcmref vbp vbf vcmc
 
+* gate lift
+* Each follower gate sits 0.2 V above its output, set by 2 uA through 100 kohm
+* and bypassed by a MIM, so the follower on a 0.45 V output keeps its sink in
+* saturation. Each lift current is taken back out of the node it enters, so
+* neither the OTA nor the vcmref source carries it.
+xmgp  gp   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=8   nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ a fifth of a bias unit, 2 uA
+xmgn  gn   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=8   nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ same as xmgp
+xmgr  gr   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=8   nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ same as xmgp
+xrgp  gp   vop  vss       sky130_fd_pr__res_high_po   w=0.35 l=107                                             $ 100 kohm, 0.2 V lift
+xrgn  gn   von  vss       sky130_fd_pr__res_high_po   w=0.35 l=107                                             $ same as xrgp
+xrgr  gr   vcmref vss     sky130_fd_pr__res_high_po   w=0.35 l=107                                             $ same as xrgp
+xcgp  gp   vop            sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                              $ 0.25 pF bypass
+xcgn  gn   von            sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                              $ same as xcgp
+xmhp  vop  vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=4   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ a fifth of a bias unit, returns xmgp's 2 uA
+xmhn  von  vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=4   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ same as xmhp
+xmgq  dq   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=8   nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ copy of xmgr's current
+xmkd  dq   dq   vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=4   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ mirror diode
+xmkr  vcmref dq vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=4   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ returns xmgr's 2 uA from vcmref
+
 * sense followers
-xmfp  vdd  vop  sp   sp   sky130_fd_pr__nfet_01v8_lvt l=0.5 w=60  nf=6  ad=8.7   as=11.6  pd=61.74  ps=82.32   $ 10 uA in weak inversion for the least Vgs
-xmfn  vdd  von  sn   sn   sky130_fd_pr__nfet_01v8_lvt l=0.5 w=60  nf=6  ad=8.7   as=11.6  pd=61.74  ps=82.32   $ same as xmfp
+xmfp  vdd  gp   sp   sp   sky130_fd_pr__nfet_01v8_lvt l=0.5 w=60  nf=6  ad=8.7   as=11.6  pd=61.74  ps=82.32   $ 10 uA in weak inversion for the least Vgs
+xmfn  vdd  gn   sn   sn   sky130_fd_pr__nfet_01v8_lvt l=0.5 w=60  nf=6  ad=8.7   as=11.6  pd=61.74  ps=82.32   $ same as xmfp
 xmbp  sp   vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ one bias unit, 10 uA
 xmbn  sn   vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ same as xmbp
 
@@ -17,7 +36,7 @@ xcap  sp   sc             sky130_fd_pr__cap_mim_m3_1  w=11   l=11               
 xcan  sn   sc             sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                              $ same as xcap
 
 * reference replica
-xmfr  vdd  vcmref sr sr   sky130_fd_pr__nfet_01v8_lvt l=0.5 w=60  nf=6  ad=8.7   as=11.6  pd=61.74  ps=82.32   $ matches xmfp
+xmfr  vdd  gr   sr   sr   sky130_fd_pr__nfet_01v8_lvt l=0.5 w=60  nf=6  ad=8.7   as=11.6  pd=61.74  ps=82.32   $ matches xmfp
 xmbr  sr   vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ matches xmbp
 
 * error amplifier
