@@ -12,23 +12,23 @@ xmip  fp   vip  tail tail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=400 nf=40 ad=58   
 xmin  fn   vin  tail tail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=400 nf=40 ad=58    as=60.9  pd=411.6  ps=432.18  $ same as xmip
 
 * folding sinks, fixed share
-xmsp  fp   vbn  vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=280 nf=28 ad=40.6  as=43.5  pd=288.12 ps=308.7   $ 7 bias units, 70 uA, 1100 um2 for flicker
-xmsn  fn   vbn  vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=280 nf=28 ad=40.6  as=43.5  pd=288.12 ps=308.7   $ same as xmsp
+xmsp  fp   vbn  vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=340 nf=34 ad=49.3  as=52.2  pd=349.86 ps=370.44  $ 8.5 bias units, 85 uA, 1360 um2 for flicker
+xmsn  fn   vbn  vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=340 nf=34 ad=49.3  as=52.2  pd=349.86 ps=370.44  $ same as xmsp
 
 * folding sinks, common-mode share
 xmkp  fp   vcmc vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=40  nf=4  ad=5.8   as=8.7   pd=41.16  ps=61.74   $ 10 uA, a third of the vcmc diode
 xmkn  fn   vcmc vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=40  nf=4  ad=5.8   as=8.7   pd=41.16  ps=61.74   $ same as xmkp
 
 * folding cascodes
-xmcp  von  vbnc fp   vss  sky130_fd_pr__nfet_01v8     l=1   w=40  nf=4  ad=5.8   as=8.7   pd=41.16  ps=61.74   $ 30 uA, gm ro near 150 to lift the fold node
-xmcn  vop  vbnc fn   vss  sky130_fd_pr__nfet_01v8     l=1   w=40  nf=4  ad=5.8   as=8.7   pd=41.16  ps=61.74   $ same as xmcp
+xmcp  von  vbnc fp   vss  sky130_fd_pr__nfet_01v8     l=1   w=60  nf=6  ad=8.7   as=11.6  pd=61.74  ps=82.32   $ 45 uA at the density vbnc is made for
+xmcn  vop  vbnc fn   vss  sky130_fd_pr__nfet_01v8     l=1   w=60  nf=6  ad=8.7   as=11.6  pd=61.74  ps=82.32   $ same as xmcp
 
 * load cascodes
-xmqp  von  vbpc lp   lp   sky130_fd_pr__pfet_01v8     l=1   w=120 nf=12 ad=17.4  as=20.3  pd=123.48 ps=144.06  $ well on source keeps Vsg near 1.1 V at ss_cold
-xmqn  vop  vbpc ln   ln   sky130_fd_pr__pfet_01v8     l=1   w=120 nf=12 ad=17.4  as=20.3  pd=123.48 ps=144.06  $ same as xmqp
+xmqp  von  vbpc lp   lp   sky130_fd_pr__pfet_01v8     l=1   w=180 nf=18 ad=26.1  as=29    pd=185.22 ps=205.8   $ well on source keeps Vsg near 1.1 V at ss_cold
+xmqn  vop  vbpc ln   ln   sky130_fd_pr__pfet_01v8     l=1   w=180 nf=18 ad=26.1  as=29    pd=185.22 ps=205.8   $ same as xmqp
 
 * loads
-xmlp  lp   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=120 nf=12 ad=17.4  as=20.3  pd=123.48 ps=144.06  $ 3 bias units, 30 uA
-xmln  ln   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=120 nf=12 ad=17.4  as=20.3  pd=123.48 ps=144.06  $ same as xmlp
+xmlp  lp   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=180 nf=18 ad=26.1  as=29    pd=185.22 ps=205.8   $ 4.5 bias units, 45 uA, fold ratio 1.9 for near-equal slew
+xmln  ln   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=180 nf=18 ad=26.1  as=29    pd=185.22 ps=205.8   $ same as xmlp
 
 .ends fc_ota
