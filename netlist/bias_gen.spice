@@ -17,7 +17,7 @@ xp1  np1  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=40    l=2    nf=4 ad=5.8 as=8.7
 xp3  np3  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=40    l=2    nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7      $ unit source, 10 uA
 xpc3 vbn  vbpc np3 np3 sky130_fd_pr__pfet_01v8 w=40    l=1    nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7      $ same as xpc1
 xnc3 vbn  vbnc nn3 vss sky130_fd_pr__nfet_01v8 w=13.33 l=1    nf=2 ad=1.93 as=3.87 pd=13.9 ps=27.8    $ fold cascode density, so sink Vds matches
-xn3  nn3  vbn  vss vss sky130_fd_pr__nfet_01v8 w=40    l=4    nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7      $ unit of the fold sinks, 10 uA
+xn3  nn3  vbn  vss vss sky130_fd_pr__nfet_01v8 w=60    l=6    nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74  $ unit of the fold sinks, 10 uA
 
 * PMOS cascode bias
 xnr2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=20    l=2    nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2      $ same unit as xnr0

@@ -9,17 +9,17 @@
 * and bypassed by a MIM, so the follower on a 0.45 V output keeps its sink in
 * saturation. Each lift current is taken back out of the node it enters, so
 * neither the OTA nor the vcmref source carries it.
-xmgp  gp   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=8   nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ a fifth of a bias unit, 2 uA
-xmgn  gn   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=8   nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ same as xmgp
-xmgr  gr   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=8   nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ same as xmgp
+xmgp  gp   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=8   w=32  nf=4  ad=4.64  as=6.96  pd=34.32  ps=51.48   $ 2 uA, 256 um2 because its mismatch moves the lift one to one
+xmgn  gn   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=8   w=32  nf=4  ad=4.64  as=6.96  pd=34.32  ps=51.48   $ same as xmgp
+xmgr  gr   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=8   w=32  nf=4  ad=4.64  as=6.96  pd=34.32  ps=51.48   $ same as xmgp
 xrgp  gp   vop  vss       sky130_fd_pr__res_high_po   w=0.35 l=107                                             $ 100 kohm, 0.2 V lift
 xrgn  gn   von  vss       sky130_fd_pr__res_high_po   w=0.35 l=107                                             $ same as xrgp
 xrgr  gr   vcmref vss     sky130_fd_pr__res_high_po   w=0.35 l=107                                             $ same as xrgp
 xcgp  gp   vop            sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                              $ 0.25 pF bypass
 xcgn  gn   von            sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                              $ same as xcgp
-xmhp  vop  vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=4   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ a fifth of a bias unit, returns xmgp's 2 uA
-xmhn  von  vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=4   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ same as xmhp
-xmgq  dq   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=8   nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ copy of xmgr's current
+xmhp  vop  vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=8   w=16  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16   $ 2 uA, 128 um2 since its noise lands on the output
+xmhn  von  vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=8   w=16  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16   $ same as xmhp
+xmgq  dq   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=8   w=32  nf=4  ad=4.64  as=6.96  pd=34.32  ps=51.48   $ copy of xmgr's current
 xmkd  dq   dq   vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=4   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ mirror diode
 xmkr  vcmref dq vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=4   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ returns xmgr's 2 uA from vcmref
 

@@ -12,8 +12,8 @@ xmip  fp   vip  tail tail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=400 nf=40 ad=58   
 xmin  fn   vin  tail tail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=400 nf=40 ad=58    as=60.9  pd=411.6  ps=432.18  $ same as xmip
 
 * folding sinks, fixed share
-xmsp  fp   vbn  vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=340 nf=34 ad=49.3  as=52.2  pd=349.86 ps=370.44  $ 8.5 bias units, 85 uA, 1360 um2 for flicker
-xmsn  fn   vbn  vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=340 nf=34 ad=49.3  as=52.2  pd=349.86 ps=370.44  $ same as xmsp
+xmsp  fp   vbn  vss  vss  sky130_fd_pr__nfet_01v8     l=6   w=510 nf=34 ad=73.95 as=78.3  pd=519.86 ps=550.44  $ 8.5 bias units, 85 uA, 3060 um2 as the largest flicker source
+xmsn  fn   vbn  vss  vss  sky130_fd_pr__nfet_01v8     l=6   w=510 nf=34 ad=73.95 as=78.3  pd=519.86 ps=550.44  $ same as xmsp
 
 * folding sinks, common-mode share
 xmkp  fp   vcmc vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=40  nf=4  ad=5.8   as=8.7   pd=41.16  ps=61.74   $ 10 uA, a third of the vcmc diode
