@@ -5,23 +5,23 @@
 .subckt cmfb vdd vss vop von vcmref vbp vbf vcmc
 
 * gate lift
-* Each follower gate sits 0.2 V above its output, set by 2 uA through 100 kohm
+* Each follower gate sits 0.22 V above its output, set by 1.8 uA through 125 kohm
 * and bypassed by a MIM, so the follower on a 0.45 V output keeps its sink in
 * saturation. Each lift current is taken back out of the node it enters, so
 * neither the OTA nor the vcmref source carries it.
 xmgp  gp   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=8   w=32  nf=4  ad=4.64  as=6.96  pd=34.32  ps=51.48   $ 2 uA, 256 um2 because its mismatch moves the lift one to one
 xmgn  gn   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=8   w=32  nf=4  ad=4.64  as=6.96  pd=34.32  ps=51.48   $ same as xmgp
 xmgr  gr   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=8   w=32  nf=4  ad=4.64  as=6.96  pd=34.32  ps=51.48   $ same as xmgp
-xrgp  gp   vop  vss       sky130_fd_pr__res_high_po   w=0.35 l=107                                             $ 100 kohm, 0.2 V lift
-xrgn  gn   von  vss       sky130_fd_pr__res_high_po   w=0.35 l=107                                             $ same as xrgp
-xrgr  gr   vcmref vss     sky130_fd_pr__res_high_po   w=0.35 l=107                                             $ same as xrgp
+xrgp  gp   vop  vss       sky130_fd_pr__res_high_po   w=0.35 l=134                                             $ 125 kohm, 0.22 V lift
+xrgn  gn   von  vss       sky130_fd_pr__res_high_po   w=0.35 l=134                                             $ same as xrgp
+xrgr  gr   vcmref vss     sky130_fd_pr__res_high_po   w=0.35 l=134                                             $ same as xrgp
 xcgp  gp   vop            sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                              $ 0.25 pF bypass
 xcgn  gn   von            sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                              $ same as xcgp
 xmhp  vop  vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=8   w=16  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16   $ 2 uA, 128 um2 since its noise lands on the output
 xmhn  von  vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=8   w=16  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16   $ same as xmhp
 xmgq  dq   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=8   w=32  nf=4  ad=4.64  as=6.96  pd=34.32  ps=51.48   $ copy of xmgr's current
-xmkd  dq   dq   vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=4   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ mirror diode
-xmkr  vcmref dq vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=4   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ returns xmgr's 2 uA from vcmref
+xmkd  dq   dq   vss  vss  sky130_fd_pr__nfet_01v8     l=16  w=2   nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ strong inversion puts dq near gr, so xmgq matches xmgr
+xmkr  vcmref dq vss  vss  sky130_fd_pr__nfet_01v8     l=16  w=2   nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ returns xmgr's current from vcmref
 
 * sense followers
 xmfp  vdd  gp   sp   sp   sky130_fd_pr__nfet_01v8_lvt l=0.5 w=60  nf=6  ad=8.7   as=11.6  pd=61.74  ps=82.32   $ 10 uA in weak inversion for the least Vgs

@@ -12,23 +12,23 @@ xmip  fp   vip  tail tail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=400 nf=40 ad=58   
 xmin  fn   vin  tail tail sky130_fd_pr__pfet_01v8_lvt l=0.5 w=400 nf=40 ad=58    as=60.9  pd=411.6  ps=432.18  $ same as xmip
 
 * folding sinks, fixed share
-xmsp  fp   vbn  vss  vss  sky130_fd_pr__nfet_01v8     l=6   w=510 nf=34 ad=73.95 as=78.3  pd=519.86 ps=550.44  $ 8.5 bias units, 85 uA, 3060 um2 as the largest flicker source
-xmsn  fn   vbn  vss  vss  sky130_fd_pr__nfet_01v8     l=6   w=510 nf=34 ad=73.95 as=78.3  pd=519.86 ps=550.44  $ same as xmsp
+xmsp  fp   vbn  vss  vss  sky130_fd_pr__nfet_01v8     l=6   w=525 nf=35 ad=78.3  as=78.3  pd=550.44 ps=550.44  $ 8.75 bias units, 87.5 uA, 3150 um2 as the largest flicker source
+xmsn  fn   vbn  vss  vss  sky130_fd_pr__nfet_01v8     l=6   w=525 nf=35 ad=78.3  as=78.3  pd=550.44 ps=550.44  $ same as xmsp
 
 * folding sinks, common-mode share
 xmkp  fp   vcmc vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=40  nf=4  ad=5.8   as=8.7   pd=41.16  ps=61.74   $ 10 uA, a third of the vcmc diode
 xmkn  fn   vcmc vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=40  nf=4  ad=5.8   as=8.7   pd=41.16  ps=61.74   $ same as xmkp
 
 * folding cascodes
-xmcp  von  vbnc fp   vss  sky130_fd_pr__nfet_01v8     l=1   w=60  nf=6  ad=8.7   as=11.6  pd=61.74  ps=82.32   $ 45 uA at the density vbnc is made for
-xmcn  vop  vbnc fn   vss  sky130_fd_pr__nfet_01v8     l=1   w=60  nf=6  ad=8.7   as=11.6  pd=61.74  ps=82.32   $ same as xmcp
+xmcp  von  vbnc fp   vss  sky130_fd_pr__nfet_01v8     l=1   w=64  nf=8  ad=9.28  as=11.6  pd=66.32  ps=82.9    $ 47.5 uA at the density vbnc is made for
+xmcn  vop  vbnc fn   vss  sky130_fd_pr__nfet_01v8     l=1   w=64  nf=8  ad=9.28  as=11.6  pd=66.32  ps=82.9    $ same as xmcp
 
 * load cascodes
-xmqp  von  vbpc lp   lp   sky130_fd_pr__pfet_01v8     l=1   w=180 nf=18 ad=26.1  as=29    pd=185.22 ps=205.8   $ well on source keeps Vsg near 1.1 V at ss_cold
-xmqn  vop  vbpc ln   ln   sky130_fd_pr__pfet_01v8     l=1   w=180 nf=18 ad=26.1  as=29    pd=185.22 ps=205.8   $ same as xmqp
+xmqp  von  vbpc lp   lp   sky130_fd_pr__pfet_01v8     l=1   w=190 nf=19 ad=29    as=29    pd=205.8  ps=205.8    $ well on source keeps Vsg near 1.1 V at ss_cold
+xmqn  vop  vbpc ln   ln   sky130_fd_pr__pfet_01v8     l=1   w=190 nf=19 ad=29    as=29    pd=205.8  ps=205.8    $ same as xmqp
 
 * loads
-xmlp  lp   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=180 nf=18 ad=26.1  as=29    pd=185.22 ps=205.8   $ 4.5 bias units, 45 uA, fold ratio 1.9 for near-equal slew
-xmln  ln   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=180 nf=18 ad=26.1  as=29    pd=185.22 ps=205.8   $ same as xmlp
+xmlp  lp   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=190 nf=19 ad=29    as=29    pd=205.8  ps=205.8    $ 4.75 bias units, 47.5 uA, fold ratio 1.95 for near-equal slew
+xmln  ln   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=190 nf=19 ad=29    as=29    pd=205.8  ps=205.8    $ same as xmlp
 
 .ends fc_ota
