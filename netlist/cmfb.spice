@@ -9,7 +9,7 @@
 * and bypassed by a MIM, so the follower on a 0.45 V output keeps its sink in
 * saturation. Each lift current is taken back out of the node it enters, so
 * neither the OTA nor the vcmref source carries it.
-xmgp  gp   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=8   w=32  nf=4  ad=4.64  as=6.96  pd=34.32  ps=51.48   $ 2 uA, 256 um2 because its mismatch moves the lift one to one
+xmgp  gp   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=8   w=32  nf=4  ad=4.64  as=6.96  pd=34.32  ps=51.48   $ 1.8 uA, 256 um2 because its mismatch moves the lift one to one
 xmgn  gn   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=8   w=32  nf=4  ad=4.64  as=6.96  pd=34.32  ps=51.48   $ same as xmgp
 xmgr  gr   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=8   w=32  nf=4  ad=4.64  as=6.96  pd=34.32  ps=51.48   $ same as xmgp
 xrgp  gp   vop  vss       sky130_fd_pr__res_high_po   w=0.35 l=134                                             $ 125 kohm, 0.22 V lift
@@ -17,8 +17,8 @@ xrgn  gn   von  vss       sky130_fd_pr__res_high_po   w=0.35 l=134              
 xrgr  gr   vcmref vss     sky130_fd_pr__res_high_po   w=0.35 l=134                                             $ same as xrgp
 xcgp  gp   vop            sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                              $ 0.25 pF bypass
 xcgn  gn   von            sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                              $ same as xcgp
-xmhp  vop  vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=8   w=16  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16   $ 2 uA, 128 um2 since its noise lands on the output
-xmhn  von  vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=8   w=16  nf=2  ad=2.32  as=4.64  pd=16.58  ps=33.16   $ same as xmhp
+xmhp  vop  vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=8   w=10  nf=1  ad=2.9   as=2.9   pd=20.58  ps=20.58   $ returns xmgp's current, 80 um2 since its noise lands on the output
+xmhn  von  vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=8   w=10  nf=1  ad=2.9   as=2.9   pd=20.58  ps=20.58   $ same as xmhp
 xmgq  dq   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=8   w=32  nf=4  ad=4.64  as=6.96  pd=34.32  ps=51.48   $ copy of xmgr's current
 xmkd  dq   dq   vss  vss  sky130_fd_pr__nfet_01v8     l=16  w=2   nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ strong inversion puts dq near gr, so xmgq matches xmgr
 xmkr  vcmref dq vss  vss  sky130_fd_pr__nfet_01v8     l=16  w=2   nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ returns xmgr's current from vcmref
@@ -41,7 +41,7 @@ xmbr  sr   vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=20  nf=2  ad=2.9  
 
 * error amplifier
 xmet  ea   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=160 nf=16 ad=23.2  as=26.1  pd=164.64 ps=185.22  $ 4 bias units, 40 uA
-xmes  da   sc   ea   ea   sky130_fd_pr__pfet_01v8_lvt l=1   w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9   $ lvt for headroom under a 0.3 V gate at ss_cold
+xmes  da   sc   ea   ea   sky130_fd_pr__pfet_01v8_lvt l=1   w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9   $ lvt for headroom at ss_cold
 xmer  vcmc sr   ea   ea   sky130_fd_pr__pfet_01v8_lvt l=1   w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9   $ same as xmes
 xmda  da   da   vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9   $ balances xmdc
 xmdc  vcmc vcmc vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=120 nf=12 ad=17.4  as=20.3  pd=123.48 ps=144.06  $ 30 uA, 3 times the OTA's controlled sinks, wide to keep xmer's drain low
@@ -49,8 +49,8 @@ xmdc  vcmc vcmc vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=120 nf=12 ad=17.4 
 * integrating trim
 * A slow second path integrates the same error on xcti and steers up to
 * 20 uA into the vcmc diode. It removes the static common-mode error that the
-* fast path leaves, and crosses over near 0.3 MHz, far below the loop's
-* crossover. The steering pair compares vi with dm, so the integrator rests
+* fast path leaves; its 0.25 uA tail and 2 pF keep it far slower than the
+* fast path. The steering pair compares vi with dm, so the integrator rests
 * with its mirror balanced.
 xmit  it   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=1   nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58    $ a fortieth of a bias unit, 0.25 uA, for low gm
 xmi1  vi   sc   it   it   sky130_fd_pr__pfet_01v8_lvt l=4   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ 80 um2 for matching, its offset moves the common mode
