@@ -35,14 +35,14 @@ the test or run that covers it, with the result where one exists.
      - serious
      - One net table: inp charges sump, sump feeds the OTA's vin, Cf closes
        from outn
-     - step.gain_vv is signed; rows function_tt and function met (3.983 V/V
-       worst, ss_hot). The planted fault feedback_polarity is caught.
+     - step.gain_vv is signed; rows function_tt and function met (3.980 V/V
+       worst, ff_hot). The planted fault feedback_polarity is caught.
    * - 2
      - Tail headroom at ss_cold
      - A pfet_01v8_lvt pair at W/L 200 leaves the tail 0.05 to 0.14 V
      - serious
      - Input pair 400/0.5 in weak inversion, well on source
-     - op at every corner: least Vds/Vdsat 1.567 (ff_hot), tail 2.1 or more
+     - op at every corner: least Vds/Vdsat 1.61 (ff_hot)
    * - 3
      - PMOS cascode gate near ground
      - vbpc near 0.1 V at ss_cold
@@ -55,36 +55,38 @@ the test or run that covers it, with the result where one exists.
      - PMOS cascode keeps 0.15 V at 1.15 V out
      - serious
      - Load and sink near 0.25 V, cascodes near 0.25 V at the extremes
-     - ol_gain.gain_swing_db: 59.1 dB at ss_cold, 47.5 dB at ss_hot and
-       51.3 dB at ff_hot, under the 57 dB aim at the hot corners; the
-       function row is met at every corner
+     - ol_gain.gain_swing_db: 63.5 dB at ss_cold, 51.3 dB at ss_hot and
+       52.1 dB at ff_hot, under the 57 dB aim at the hot corners; the
+       function and swing rows are met at every corner
    * - 5
      - Sense followers cut off near 0.45 V
      - nfet_01v8_lvt drops 0.40 to 0.55 V; the settled common mode errs
      - serious
-     - Gate lift or deep weak inversion
-     - Not fixed: step.vocm_end_v is 0.751 V at ss_cold and 0.785 V at tt.
-       Rows swing_low and swing_high are pending.
+     - Each follower gate is lifted 0.22 V above its output by a current
+       through a res_high_po resistor bypassed by a MIM, and the replica
+       the same way
+     - step.vocm_end_v 0.7996 to 0.8005 V over the corners; swing_low met,
+       0.4508 V worst at ff_cold
    * - 6
      - Common-mode sag from unequal slew
      - Ratio 1.6 gives +30 and -50 uA
      - serious
      - Ratio near 1.9, common-mode loop as fast as the differential one
-     - Not fixed: the ratio is 1.59 and the common-mode crossover 2.1 MHz
-       against 7.5 MHz differential at tt; step.vocm_min_v 0.716 V at tt
+     - Ratio 1.93 to 1.94 (47.5 uA loads); the common-mode crossover stays
+       at 2.0 MHz against 7.6 MHz differential at tt. step.vocm_min_v
+       0.787 V worst (ff_cold); swing_high met, 1.1498 V worst at ff_cold
    * - 7
      - Edge feed-through through Cf
      - The 1 ns edge kicks each output about 23 mV the wrong way
      - serious
      - 0.34 pF feed-forward MIM from each input to its own output
-     - Built; the swing rows still miss on the common-mode error of
-       finding 5
+     - Built; swing rows met at every corner, with under 1 mV of margin
    * - 8
      - Loop benches on hidden nets
      - Probes need sump, sumn and vcmc
      - serious
      - stb_dm, stb_cm and ol_gain build the driver from its blocks
-     - Run at every corner: pm_dm 86.9 deg, pm_cm 61.8 deg worst
+     - Run at every corner: pm_dm 86.6 deg, pm_cm 61.6 deg worst
    * - 9
      - Vds/Vdsat over idle devices
      - Pseudo-resistors and switches rest at Vds near 0
@@ -97,19 +99,19 @@ the test or run that covers it, with the result where one exists.
      - Large controlled sinks put a slow pole on vcmc
      - serious
      - Controlled share of 10 uA at L 4 driven by a 30 uA diode
-     - stb_cm and noise at every corner: 61.8 deg, 13.5 uVrms worst
+     - stb_cm and noise at every corner: 61.6 deg, 12.9 uVrms worst
    * - 11
      - Noise budget incomplete
      - Sink thermal noise left out
      - minor
-     - Budget revised; sinks of 1100 um2 at L 4
-     - noise at every corner: 13.5 uVrms at ff_hot
+     - Budget revised; fixed sinks of 3150 um2 at L 6
+     - noise at every corner: 12.9 uVrms at ff_hot
    * - 12
      - Start-up leaves the summing nodes low
      - Summing nodes relax over seconds
      - serious
      - Reset switches on a power-up pulse from bias_gen
-     - startup at every corner: 4.23 us worst, summing nodes included
+     - startup at every corner: 6.43 us worst, summing nodes included
    * - 13
      - Pseudo-resistor current too high for THD
      - 5 pA at 0.35 V
@@ -134,13 +136,13 @@ the test or run that covers it, with the result where one exists.
      - -20 dB times -40 dB is 72 dB
      - minor
      - Text corrected, 60 dB aim kept
-     - psrr over 30 samples at every corner: 80.8 dB worst, ss_cold
+     - psrr over 30 samples at every corner: 79.7 dB worst, ss_cold
    * - 17
      - CI time
      - 180 mismatch runs
      - minor
      - Estimate corrected
-     - The whole sign-off run takes about 30 s on 8 cores
+     - The whole sign-off run takes about 30 s on 8 cores here
 
 One claim was not taken: the offset row runs its 30 samples at the typical
 corner only, since a row with samples and no corners runs there.
@@ -167,7 +169,7 @@ The table gives the three cases, each with what was done.
      - The reset joins each summing node to its own opposite output through
        two series switches, whose middle node returns to vcmref afterwards.
        The switches are weak, so the reset loop stays stable.
-     - Own row startup_mismatch, 5 samples at tt: 3.92 us worst
+     - Own row startup_mismatch, 5 samples at tt: 6.28 us worst
    * - 2
      - Late input common mode
      - Inputs rising 50 us after VDD lift the summing nodes to 1.33 V and
@@ -183,4 +185,4 @@ The table gives the three cases, each with what was done.
      - serious
      - The switch on each summing node is a pfet_01v8_lvt with its n-well
        on vcmref, so its junction sees no voltage
-     - Own row vsum, op at every corner: 0.95 mV worst, ff_hot
+     - Own row vsum, op at every corner: 0.40 mV worst, ff_hot

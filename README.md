@@ -50,26 +50,28 @@ The table gives the worst figure over the five corners (typical; slow at 1.62 V,
 
 | Row | Limit | Worst figure | Bench and corner | Status |
 |---|---|---|---|---|
-| Closed-loop gain, typical | 3.96 to 4.04 V/V | 3.990 V/V | step, tt | met |
-| Closed-loop gain | 3.96 to 4.04 V/V | 3.983 V/V | step, ss_hot | met |
-| Open-loop DC gain | at least 60 dB | 69.5 dB | ol_gain, ff_hot | met |
-| Settling to 0.1% | at most 500 ns | 192 ns | step, ss_hot | met |
-| Lowest output during the step | at least 0.45 V | 0.399 V | step, ss_cold | missed, pending |
-| Highest output during the step | at most 1.15 V | 1.160 V | step, ff_cold | missed, pending |
-| Differential phase margin | at least 60 deg | 86.9 deg | stb_dm, ff_cold | met |
-| Common-mode phase margin | at least 45 deg | 61.8 deg | stb_cm, ff_hot | met |
-| VDD rejection at 100 kHz | at least 46 dB | 80.8 dB | psrr, ss_cold, 30 mismatch samples a corner | met |
-| Input-referred noise, 10 Hz to 100 kHz | at most 15 uVrms | 13.5 uVrms | noise, ff_hot | met |
-| Power | at most 1.2 mW | 0.554 mW | power, tt | met |
-| Least Vds/Vdsat | at least 1.5 | 1.567 | op, ff_hot | met |
-| Fold ratio | 1.5 to 2.0 | 1.589 | op, ff_cold | met |
-| Output common mode at rest | 0.79 to 0.81 V | 0.8013 V | op, ff_hot | met |
-| Start-up | at most 50 us | 4.23 us | startup, ss_hot | met |
+| Closed-loop gain, typical | 3.96 to 4.04 V/V | 3.986 V/V | step, tt | met |
+| Closed-loop gain | 3.96 to 4.04 V/V | 3.980 V/V | step, ff_hot | met |
+| Open-loop DC gain | at least 60 dB | 65.9 dB | ol_gain, ff_hot | met |
+| Settling to 0.1% | at most 500 ns | 203 ns | step, ss_hot | met |
+| Lowest output during the step | at least 0.45 V | 0.4508 V | step, ff_cold | met |
+| Highest output during the step | at most 1.15 V | 1.1498 V | step, ff_cold | met |
+| Differential phase margin | at least 60 deg | 86.6 deg | stb_dm, ff_cold | met |
+| Common-mode phase margin | at least 45 deg | 61.6 deg | stb_cm, ff_cold | met |
+| VDD rejection at 100 kHz | at least 46 dB | 79.7 dB | psrr, ss_cold, 30 mismatch samples a corner | met |
+| Input-referred noise, 10 Hz to 100 kHz | at most 15 uVrms | 12.9 uVrms | noise, ff_hot | met |
+| Power | at most 1.2 mW | 0.632 mW | power, tt | met |
+| Least Vds/Vdsat | at least 1.5 | 1.61 | op, ff_hot | met |
+| Fold ratio | 1.5 to 2.0 | 1.928 to 1.941 | op, ff_cold and ss_cold | met |
+| Output common mode at rest | 0.79 to 0.81 V | 0.8005 V | op, ff_hot | met |
+| Start-up | at most 50 us | 6.43 us | startup, ss_hot | met |
 | Model settling against transistors | at most 15% | not measured | model bench not written | pending |
-| Output offset, 3 sigma (stretch) | within 10 mV | -44.4 mV | offset, tt, 30 samples | missed, gates nothing |
+| Output offset, 3 sigma (stretch) | within 10 mV | -45.1 mV | offset, tt, 30 samples | missed, gates nothing |
 | THD on the model (stretch) | at most -70 dBc | not measured | model bench not written | gates nothing |
-| Summing node against output common mode (own row) | at most 50 mV | 0.95 mV | op, ff_hot | met |
-| Start-up with mismatch (own row) | at most 50 us | 3.92 us | startup, tt, 5 samples | met |
+| Summing node against output common mode (own row) | at most 50 mV | 0.40 mV | op, ff_hot | met |
+| Start-up with mismatch (own row) | at most 50 us | 6.28 us | startup, tt, 5 samples | met |
+
+The swing rows have under 1 mV of margin: the outputs are meant to reach exactly 0.45 and 1.15 V, and only the gain error of about 0.35% keeps them inside. The offset stretch row misses because ngspice's 1 pS gmin across the reset switch's junction sets a DC loop gain above one (design notes, section 2.1).
 
 The open items, with their reasons, are in signoff/pending, which CI prints.
 
