@@ -34,7 +34,11 @@ let tdb = db(t)
 let tph = 180 / pi * cph(t)
 meas ac f_cross when tdb=0
 meas ac phase find tph at=f_cross
-let pm_deg = 180 + phase
+
+* The margin is wrapped into -180 to 180 degrees, so a loop that is positive
+* feedback at low frequency, whose phase starts at 180, reads as no margin.
+let margin = 180 + phase
+let pm_deg = margin - 360 * floor((margin + 180) / 360)
 let fc_mhz = f_cross / 1e6
 print pm_deg fc_mhz
 .endc

@@ -35,7 +35,7 @@ print gain_vv
 * settling from the main edge's midpoint
 let error = abs(vod - vod_end)
 let band  = 0.001 * abs(vod_end)
-meas tran t_last when error=band cross=last
+meas tran t_last when error=band cross=last from=1.2u
 let settle_ns = (t_last - 1.2005u) * 1e9
 print settle_ns
 

@@ -117,6 +117,16 @@ Raising the fold current raised noise to 14.87 uVrms at ff_hot against 15.
 The fixed folding sinks are now 525/6 (3150 um2) and the lift return sinks
 10/8, which gives 12.9 uVrms at ff_hot.
 
+1.13 Reversed loop read as 245 degrees of margin
+------------------------------------------------
+
+A test of stb_dm around an ideal double whose differential loop is positive
+feedback printed a phase margin of 245 degrees, which would have passed the
+row. The continuous phase of such a loop starts at 180 degrees, and the bench
+added 180 to the phase at the crossing without wrapping it. Both loop benches
+now wrap the margin into -180 to 180 degrees, so the reversed loop reads -115
+degrees; the product's margins are unchanged.
+
 2. Open problems
 ================
 

@@ -1,0 +1,15 @@
+* ------------------------------------------------------------------------------
+* double_offset_positive.spice   Driver with outp 3 mV over outn
+* ------------------------------------------------------------------------------
+
+* vos_mv 3
+.subckt doofold vdd vss inp inn outp outn vcmref iref
+
+* outputs
+vp      outp vss 0.8015
+vn      outn vss 0.7985
+
+* bias input
+rbias   iref vss 50k
+
+.ends doofold

@@ -1,0 +1,23 @@
+* ------------------------------------------------------------------------------
+* double_startup_late_cm.spice   Start-up: common mode reaches 0.8 V last
+* ------------------------------------------------------------------------------
+
+* common mode 0.7 V to 0.8 V from 20 us to 30 us: 0.79 V at 29 us, ready_us 20
+.subckt doofold vdd vss inp inn outp outn vcmref iref
+
+* common mode, differential output and summing-node offsets
+vcm     cm  vss pwl(0 0.7 20u 0.7 30u 0.8)
+vdm     dm  vss 0
+vsp     sp  vss 0
+vsn     sn  vss 0
+
+* outputs and summing nodes
+ep      outp cm dm vss 0.5
+en      outn cm dm vss -0.5
+esp     sump cm sp vss 1
+esn     sumn cm sn vss 1
+
+* bias input
+rbias   iref vss 50k
+
+.ends doofold

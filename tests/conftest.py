@@ -1,0 +1,56 @@
+# ------------------------------------------------------------------------------
+# conftest.py   Runs a bench deck around a test double
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+BROKEN = re.compile(r"fatal error|Netlist line no\.|Error on line|Undefined parameter|unknown subckt|no such command")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+
+
+def figures(text):
+    """{name: [values]} of the 'name = number' lines that ngspice printed."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found.setdefault(match[1].lower(), []).append(float(match[2]))
+    return found
+
+
+@pytest.fixture
+def run_bench(tmp_path):
+    """Run benches/NAME.sp with netlist/doofold.spice replaced by a double from tests/cases."""
+
+    def run(name, double, vdd=1.8, wire_loads=""):
+        if shutil.which("ngspice") is None:
+            pytest.fail("ngspice is not on PATH")
+        shutil.copytree(ROOT / "benches", tmp_path / "benches")
+        (tmp_path / "netlist").mkdir()
+        shutil.copy(CASES / double, tmp_path / "netlist" / "doofold.spice")
+        (tmp_path / "netlist" / "wire_loads.spice").write_text(wire_loads or "* no wire loads\n")
+        title, body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
+
+        # The sign-off tool puts models, temperature and vdd ahead of the body the same way.
+        header = [title, f'.include "{CASES / "kit_standin.spice"}"', ".temp 27", f".param vdd={vdd}"]
+        deck = tmp_path / "benches" / f"{name}_test.sp"
+        deck.write_text("\n".join(header) + "\n" + body)
+        (tmp_path / "benches" / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
+                              text=True, timeout=300, env=dict(os.environ, HOME=str(tmp_path)))
+
+        # A failed measure is an answer; a deck that ngspice cannot read is not.
+        log = done.stdout + done.stderr
+        if done.returncode != 0 or BROKEN.search(log):
+            pytest.fail(f"ngspice could not run {name} around {double}:\n{log[-3000:]}")
+        return figures(done.stdout), log
+
+    return run

@@ -1,0 +1,93 @@
+# ------------------------------------------------------------------------------
+# test_loop_measures.py   Known answers for the loop and open-loop benches
+# ------------------------------------------------------------------------------
+
+import cmath
+import math
+
+import pytest
+
+# double_blocks.spice
+GAIN, POLE_1, POLE_2 = 1000, 10e3, 3e6
+CM_GAIN, CM_POLE_1, CM_POLE_2 = 50, 50e3, 1 / (2 * math.pi * 100e3 * 1e-12)
+C_IN, C_F, C_GATE, R_SOURCE = 2e-12, 0.5e-12, 0.5e-12, 1e3
+
+
+def differential_loop(frequency):
+    s = 2j * math.pi * frequency
+    amplifier = GAIN / ((1 + s / (2 * math.pi * POLE_1)) * (1 + s / (2 * math.pi * POLE_2)))
+    input_branch = s * C_IN / (1 + s * R_SOURCE * C_IN)
+    return amplifier * s * C_F / (s * C_F + input_branch + s * C_GATE)
+
+
+def common_mode_loop(frequency):
+    s = 2j * math.pi * frequency
+    return CM_GAIN / ((1 + s / (2 * math.pi * CM_POLE_1)) * (1 + s / (2 * math.pi * CM_POLE_2)))
+
+
+def crossing(loop):
+    """Unity crossing and phase margin of a loop gain, by bisection on a log scale."""
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+    return low, 180 + math.degrees(cmath.phase(loop(low)))
+
+
+def open_loop_unity():
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        amplifier = GAIN / ((1 + 1j * middle / POLE_1) * (1 + 1j * middle / POLE_2))
+        low, high = (middle, high) if abs(amplifier) > 1 else (low, middle)
+    return low
+
+
+# differential loop
+
+def test_stb_dm_known_loop(run_bench):
+    found, log = run_bench("stb_dm", "double_blocks.spice")
+    frequency, margin = crossing(differential_loop)
+    assert found["fc_mhz"][0] == pytest.approx(frequency / 1e6, rel=0.02), log[-2000:]
+    assert found["pm_deg"][0] == pytest.approx(margin, abs=1.0)
+
+
+def test_stb_dm_margin_is_not_its_complement(run_bench):
+    found, _ = run_bench("stb_dm", "double_blocks.spice")
+    assert 40 < found["pm_deg"][0] < 80
+
+
+# common-mode loop
+
+def test_stb_cm_known_loop(run_bench):
+    found, log = run_bench("stb_cm", "double_blocks.spice")
+    frequency, margin = crossing(common_mode_loop)
+    assert found["fc_mhz"][0] == pytest.approx(frequency / 1e6, rel=0.02), log[-2000:]
+    assert found["pm_deg"][0] == pytest.approx(margin, abs=1.0)
+
+
+# open loop
+
+def test_ol_gain_known_amplifier(run_bench):
+    found, log = run_bench("ol_gain", "double_blocks.spice")
+    assert found["gain_db"][0] == pytest.approx(20 * math.log10(GAIN), abs=0.05), log[-2000:]
+    assert found["gbw_mhz"][0] == pytest.approx(open_loop_unity() / 1e6, rel=0.02)
+    assert len(found["gain_swing_db"]) == 2
+    assert found["gain_swing_db"] == pytest.approx([20 * math.log10(GAIN)] * 2, abs=0.05)
+
+
+# loops that must not read as stable
+
+def test_stb_dm_no_crossing_gives_no_margin(run_bench):
+    found, _ = run_bench("stb_dm", "double_weak.spice")
+    assert "pm_deg" not in found and "fc_mhz" not in found
+
+
+def test_stb_cm_no_crossing_gives_no_margin(run_bench):
+    found, _ = run_bench("stb_cm", "double_weak.spice")
+    assert "pm_deg" not in found and "fc_mhz" not in found
+
+
+def test_stb_dm_reversed_loop_has_no_margin(run_bench):
+    found, _ = run_bench("stb_dm", "double_flipped.spice")
+    assert "pm_deg" not in found or found["pm_deg"][0] < 10

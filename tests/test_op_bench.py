@@ -1,0 +1,20 @@
+# ------------------------------------------------------------------------------
+# test_op_bench.py   Known answers for the op bench's own figures
+# ------------------------------------------------------------------------------
+
+import pytest
+
+
+def test_fold_ratio_each_side(run_bench):
+    found, log = run_bench("op", "double_op.spice")
+    assert found["fold_ratio"] == pytest.approx([80 / 50, 85 / 50], abs=1e-4), log[-2000:]
+
+
+def test_output_common_mode(run_bench):
+    found, _ = run_bench("op", "double_op.spice")
+    assert found["vocm_v"] == pytest.approx([0.80], abs=1e-6)
+
+
+def test_summing_nodes_against_common_mode(run_bench):
+    found, _ = run_bench("op", "double_op.spice")
+    assert found["vsum_dev_v"] == pytest.approx([0.03, 0.02], abs=1e-6)
