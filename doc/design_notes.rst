@@ -127,6 +127,15 @@ added 180 to the phase at the crossing without wrapping it. Both loop benches
 now wrap the margin into -180 to 180 degrees, so the reversed loop reads -115
 degrees; the product's margins are unchanged.
 
+1.14 Settling read from the first step
+--------------------------------------
+
+A test of step around an ideal driver that freezes before the main edge gave
+a settling time of -862 ns, which would have passed the row. The last crossing
+of the error band was searched over the whole run and found the first step.
+The search now starts at the main edge, and the frozen driver gives no
+settling time.
+
 2. Open problems
 ================
 

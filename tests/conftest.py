@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -33,17 +34,18 @@ def run_bench(tmp_path):
     def run(name, double, vdd=1.8, wire_loads=""):
         if shutil.which("ngspice") is None:
             pytest.fail("ngspice is not on PATH")
-        shutil.copytree(ROOT / "benches", tmp_path / "benches")
-        (tmp_path / "netlist").mkdir()
-        shutil.copy(CASES / double, tmp_path / "netlist" / "doofold.spice")
-        (tmp_path / "netlist" / "wire_loads.spice").write_text(wire_loads or "* no wire loads\n")
+        folder = Path(tempfile.mkdtemp(dir=tmp_path))
+        shutil.copytree(ROOT / "benches", folder / "benches")
+        (folder / "netlist").mkdir()
+        shutil.copy(CASES / double, folder / "netlist" / "doofold.spice")
+        (folder / "netlist" / "wire_loads.spice").write_text(wire_loads or "* no wire loads\n")
         title, body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
 
         # The sign-off tool puts models, temperature and vdd ahead of the body the same way.
         header = [title, f'.include "{CASES / "kit_standin.spice"}"', ".temp 27", f".param vdd={vdd}"]
-        deck = tmp_path / "benches" / f"{name}_test.sp"
+        deck = folder / "benches" / f"{name}_test.sp"
         deck.write_text("\n".join(header) + "\n" + body)
-        (tmp_path / "benches" / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+        (folder / "benches" / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
                               text=True, timeout=300, env=dict(os.environ, HOME=str(tmp_path)))
 

@@ -77,7 +77,7 @@ The open items, with their reasons, are in signoff/pending, which CI prints.
 
 ## 3. Use
 
-The project needs ngspice 45, the sky130A kit under $PDK_ROOT, Python 3.11 and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification over the corners and mismatch; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, the sky130A kit under $PDK_ROOT, Python 3.11 with pytest from PyPI (`make build` installs it in build/venv) and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification over the corners and mismatch; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The main job, the 0.35 V step through the whole driver at the typical corner:
 
