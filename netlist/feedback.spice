@@ -60,12 +60,12 @@ xivn  pupb pup  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218
 * so the switch on the summing node is left with no voltage across it.
 
 * reset switches, sump side
-xs1p  swp  pupb sump   vcmref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.2 to 0.5 Mohm on
+xs1p  swp  pupb sump   vcmref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.2 to 0.7 Mohm on
 xs2p  swp  pupb outn   vdd    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ wide against body effect
 xs3p  swp  pup  vcmref vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds middle node only
 
 * reset switches, sumn side
-xs1n  swn  pupb sumn   vcmref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.2 to 0.5 Mohm on
+xs1n  swn  pupb sumn   vcmref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.2 to 0.7 Mohm on
 xs2n  swn  pupb outp   vdd    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ wide against body effect
 xs3n  swn  pup  vcmref vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds middle node only
 
