@@ -25,22 +25,23 @@ def common_mode_loop(frequency):
     return CM_GAIN / ((1 + s / (2 * math.pi * CM_POLE_1)) * (1 + s / (2 * math.pi * CM_POLE_2)))
 
 
-def crossing(loop):
-    """Unity crossing and phase margin of a loop gain, by bisection on a log scale."""
+def unity_crossing(gain):
+    """The frequency where |gain| falls through one, by bisection on a log scale."""
     low, high = 1e3, 1e9
     for _ in range(200):
         middle = math.sqrt(low * high)
-        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
-    return low, 180 + math.degrees(cmath.phase(loop(low)))
+        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
+    return low
+
+
+def crossing(loop):
+    """Unity crossing and phase margin of a loop gain."""
+    frequency = unity_crossing(loop)
+    return frequency, 180 + math.degrees(cmath.phase(loop(frequency)))
 
 
 def open_loop_unity():
-    low, high = 1e3, 1e9
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        amplifier = GAIN / ((1 + 1j * middle / POLE_1) * (1 + 1j * middle / POLE_2))
-        low, high = (middle, high) if abs(amplifier) > 1 else (low, middle)
-    return low
+    return unity_crossing(lambda frequency: GAIN / ((1 + 1j * frequency / POLE_1) * (1 + 1j * frequency / POLE_2)))
 
 
 # differential loop

@@ -33,19 +33,19 @@ def figure_lines(output):
 # known answers
 
 def test_synthetic_table():
-    result = audit_case("op_synthetic.log")
+    result = audit_case("op_synthetic.txt")
     assert result.minimum == pytest.approx(1.8, abs=1e-6)
     assert result.worst.name == "m.xdut.xota.xmp1.msky"
 
 
 def test_swapped_signs():
     # PMOS rows negated, and an NMOS conducting backwards with negative vds only
-    result = audit_case("op_pmos_swapped.log")
+    result = audit_case("op_pmos_swapped.txt")
     assert result.minimum == pytest.approx(1.8, abs=1e-6)
     assert result.worst.name == "m.xdut.xota.xmp1.msky"
 
 
-@pytest.mark.parametrize("name", ["op_worst_first.log", "op_worst_last.log"])
+@pytest.mark.parametrize("name", ["op_worst_first.txt", "op_worst_last.txt"])
 def test_worst_in_either_order(name):
     result = audit_case(name)
     assert result.minimum == pytest.approx(1.62, abs=1e-6)
@@ -53,12 +53,12 @@ def test_worst_in_either_order(name):
 
 
 def test_idle_device_excluded():
-    result = audit_case("op_synthetic.log")
+    result = audit_case("op_synthetic.txt")
     assert [device.name for device in result.excluded] == ["m.xdut.xfb.xmr1.msky1"]
 
 
 def test_script_output():
-    run = run_script(CASES / "op_synthetic.log")
+    run = run_script(CASES / "op_synthetic.txt")
     assert run.returncode == 0, run.stderr
     assert figure_lines(run.stdout) == ["vds_vdsat_min = 1.8"]
     assert "excluded, carrying under 0.1 uA: m.xdut.xfb.xmr1.msky1" in run.stdout.splitlines()
@@ -66,14 +66,14 @@ def test_script_output():
 
 def test_ngspice_sample():
     # xmn2 row of the printed table: vds 0.164824 V, vdsat 0.131516 V
-    result = audit_case("op_ngspice_sample.log")
+    result = audit_case("op_ngspice_sample.txt")
     assert result.minimum == pytest.approx(1.253262, abs=1e-6)
     assert result.worst.name == "m.xdut.xmirror.xmn2.m"
     assert [device.name for device in result.excluded] == ["m.xdut.xsw.xmsw.msky1"]
 
 
 def test_log_from_signoff_dir(tmp_path):
-    (tmp_path / "run.log").write_text((CASES / "op_ngspice_sample.log").read_text())
+    (tmp_path / "run.log").write_text((CASES / "op_ngspice_sample.txt").read_text())
     run = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
                          cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert run.returncode == 0, run.stderr
@@ -83,13 +83,13 @@ def test_log_from_signoff_dir(tmp_path):
 # failures
 
 @pytest.mark.parametrize("name, reason", [
-    ("op_garbled_value.log", "is not a number"),
-    ("op_short_row.log", "row vds has 2 values for 3 devices"),
-    ("op_no_table.log", "no device table"),
-    ("op_duplicate_name.log", "share a truncated name"),
-    ("op_no_vdsat.log", "lacks vdsat"),
-    ("op_all_idle.log", "no device carries"),
-    ("op_zero_vdsat.log", "vdsat 0.0"),
+    ("op_garbled_value.txt", "is not a number"),
+    ("op_short_row.txt", "row vds has 2 values for 3 devices"),
+    ("op_no_table.txt", "no device table"),
+    ("op_duplicate_name.txt", "share a truncated name"),
+    ("op_no_vdsat.txt", "lacks vdsat"),
+    ("op_all_idle.txt", "no device carries"),
+    ("op_zero_vdsat.txt", "vdsat 0.0"),
 ])
 def test_bad_log_fails(name, reason):
     run = run_script(CASES / name)
