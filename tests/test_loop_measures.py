@@ -44,11 +44,12 @@ def open_loop_unity():
     return unity_crossing(lambda frequency: GAIN / ((1 + 1j * frequency / POLE_1) * (1 + 1j * frequency / POLE_2)))
 
 
-# differential loop
+# both loops
 
-def test_stb_dm_known_loop(run_bench):
-    found, log = run_bench("stb_dm", "double_blocks.spice")
-    frequency, margin = crossing(differential_loop)
+@pytest.mark.parametrize("bench, loop", [("stb_dm", differential_loop), ("stb_cm", common_mode_loop)])
+def test_known_loop(run_bench, bench, loop):
+    found, log = run_bench(bench, "double_blocks.spice")
+    frequency, margin = crossing(loop)
     assert found["fc_mhz"][0] == pytest.approx(frequency / 1e6, rel=0.02), log[-2000:]
     assert found["pm_deg"][0] == pytest.approx(margin, abs=1.0)
 
@@ -56,15 +57,6 @@ def test_stb_dm_known_loop(run_bench):
 def test_stb_dm_margin_is_not_its_complement(run_bench):
     found, _ = run_bench("stb_dm", "double_blocks.spice")
     assert 40 < found["pm_deg"][0] < 80
-
-
-# common-mode loop
-
-def test_stb_cm_known_loop(run_bench):
-    found, log = run_bench("stb_cm", "double_blocks.spice")
-    frequency, margin = crossing(common_mode_loop)
-    assert found["fc_mhz"][0] == pytest.approx(frequency / 1e6, rel=0.02), log[-2000:]
-    assert found["pm_deg"][0] == pytest.approx(margin, abs=1.0)
 
 
 # open loop
