@@ -28,7 +28,7 @@ xmqp  von  vbpc lp   lp   sky130_fd_pr__pfet_01v8     l=1   w=190 nf=19 ad=29   
 xmqn  vop  vbpc ln   ln   sky130_fd_pr__pfet_01v8     l=1   w=190 nf=19 ad=29    as=29    pd=205.8  ps=205.8    $ same as xmqp
 
 * loads
-xmlp  lp   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=190 nf=19 ad=29    as=29    pd=205.8  ps=205.8    $ 4.75 bias units, 47.5 uA, fold ratio 1.95 for near-equal slew
+xmlp  lp   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=190 nf=19 ad=29    as=29    pd=205.8  ps=205.8    $ 4.75 bias units, 47.5 uA, fold ratio near 1.94 for near-equal slew
 xmln  ln   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=190 nf=19 ad=29    as=29    pd=205.8  ps=205.8    $ same as xmlp
 
 .ends fc_ota
