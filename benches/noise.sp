@@ -5,7 +5,7 @@ noise bench: input-referred noise from 10 Hz to 100 kHz
 
 * device under test
 .include ../netlist/doofold.spice
-xdut  vdd vss inp inn outp outn vcmref iref doofold
+xdut  vdd vss inp inn outp outn vcmref iref rst doofold
 
 .control
 * closed-loop gain in the band

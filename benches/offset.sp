@@ -5,7 +5,7 @@ offset bench: differential output at rest
 
 * device under test
 .include ../netlist/doofold.spice
-xdut  vdd vss inp inn outp outn vcmref iref doofold
+xdut  vdd vss inp inn outp outn vcmref iref rst doofold
 
 .control
 save outp outn

@@ -10,7 +10,7 @@ ol_gain bench: open-loop differential gain of the OTA in its driver
 .param shift=0
 xota  vdd vss gip gin outn outp vbp vbpc vbnc vbn vcmc fc_ota
 xcmfb vdd vss outn outp vcmref vbp vbf vcmc cmfb
-xbias vdd vss iref vbp vbpc vbnc vbn vbf pup bias_gen
+xbias vdd vss iref rst vbp vbpc vbnc vbn vbf pup bias_gen
 xfb   inp inn sump sumn outp outn vcmref pup vdd vss feedback
 .include ../netlist/wire_loads.spice
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# op_audit.py   Least Vds/Vdsat over conducting devices
+# op_audit.py   Least Vds/Vdsat and the OTA's fold ratio
 # ------------------------------------------------------------------------------
 
 import math
@@ -12,6 +12,8 @@ from pathlib import Path
 
 LEAST_CURRENT = 1e-7
 REQUIRED = ("id", "vds", "vdsat")
+OTA = "m.xdut.xota."
+LEAST_SINK_LENGTH = 2e-6
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?|[-+]?(nan|inf)", re.IGNORECASE)
 
 
@@ -100,6 +102,36 @@ def audit(devices, least_current=LEAST_CURRENT):
     return Audit(ratio(worst), worst, excluded)
 
 
+# fold ratio
+
+def family(device):
+    """The model family after the instance name: plowvt, pshort, nshort, ..."""
+    return device.model.rpartition(":")[2]
+
+
+def fold_ratio(devices):
+    """Folding sink current over half the tail current, both sides together.
+
+    Devices are found by kind and length, not by name, because an extracted
+    netlist numbers them afresh. The input pair is the OTA's only pfet_01v8_lvt
+    and carries the tail current; the folding sinks are its nfets of 2 um or
+    longer, the cascodes being shorter. Shorted dummies carry nothing.
+    """
+    ota = [device for device in devices if device.name.startswith(OTA)]
+    if not ota:
+        raise AuditError(f"no device under {OTA}")
+    for device in ota:
+        if "l" not in device.values:
+            raise AuditError(f"{device.name} lacks l")
+    pair = [device for device in ota if family(device).startswith("plowvt")]
+    sinks = [device for device in ota if family(device).startswith("n") and device.values["l"] >= LEAST_SINK_LENGTH]
+    tail = sum(abs(device.values["id"]) for device in pair)
+    folding = sum(abs(device.values["id"]) for device in sinks)
+    if not sinks or tail < LEAST_CURRENT:
+        raise AuditError(f"no input pair or folding sink conducts under {OTA}")
+    return folding / tail
+
+
 # report
 
 def main(arguments):
@@ -121,6 +153,7 @@ def main(arguments):
 
     devices = read_tables(text)
     result = audit(devices)
+    ratio_of_fold = fold_ratio(devices)
 
     # Keep "=" off every line but the figure, because the sign-off tool reads each such line as one.
     worst = result.worst
@@ -129,6 +162,7 @@ def main(arguments):
     print(f"excluded, carrying under {LEAST_CURRENT * 1e6:g} uA: {excluded}")
     print(f"worst {worst.name}: vds {worst.values['vds']:g} V, vdsat {worst.values['vdsat']:g} V")
     print(f"vds_vdsat_min = {result.minimum:.6g}")
+    print(f"fold_ratio = {ratio_of_fold:.6g}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ psrr bench: supply rejection at 100 kHz referred to the input
 
 * device under test
 .include ../netlist/doofold.spice
-xdut  vdd vss inp inn outp outn vcmref iref doofold
+xdut  vdd vss inp inn outp outn vcmref iref rst doofold
 
 .control
 save outp outn vdd
@@ -25,6 +25,11 @@ let supply_gain = mag(v(outp) - v(outn)) / mag(v(vdd))
 
 let psrr_db = db(ac1.gain / supply_gain)
 print psrr_db
+
+* output common mode against the supply at 1 MHz, printed only
+ac lin 1 1meg 1meg
+let psrr_cm_1mhz_db = db(mag(v(vdd)) / mag((v(outp) + v(outn)) / 2))
+print psrr_cm_1mhz_db
 .endc
 
 .end

@@ -1,21 +1,13 @@
 * ------------------------------------------------------------------------------
-* rig.spice   Supply, references and loads shared by the benches
+* rig.spice   Quiet supply, references and loads shared by the benches
 * ------------------------------------------------------------------------------
 
 * The supply network and the reference sources model the chip around the
-* driver, so they are ideal elements. The start-up bench ramps its own.
+* driver, so they are ideal elements.
 
-* supply network
+* supply
 vsup  vsrc   0      dc {vdd} ac 0
-rsup  vsrc   vs1    0.5
-lsup  vs1    vdd    1n
-cdec  vdd    vss    200p
-vgnd  vss    0      0
+.include supply.spice
 
-* references
-vrs   vrs    vss    dc {vdd}
-iref  vrs    iref   10u
-rref  vrs    iref   10meg
-vref  vrsrc  vss    0.8
-
+.include references.spice
 .include loads.spice

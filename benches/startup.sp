@@ -1,11 +1,8 @@
 startup bench: supply and reference ramped from zero in 10 us
 
-* supply network, ramped
+* supply, ramped
 vsup  vsrc   0      pwl(0 0 10u {vdd})
-rsup  vsrc   vs1    0.5
-lsup  vs1    vdd    1n
-cdec  vdd    vss    200p
-vgnd  vss    0      0
+.include supply.spice
 
 * references, ramped with the supply
 iref  vrs    iref   pwl(0 0 10u 10u)
@@ -13,12 +10,16 @@ rref  vrs    iref   10meg
 vrs   vrs    vss    pwl(0 0 10u {vdd})
 vref  vrsrc  vss    pwl(0 0 10u 0.8)
 
+* reset, low
+vrst  rstsrc vss    dc 0
+rrst  rstsrc rst    1k
+
 .include loads.spice
 .include inputs.spice
 
 * device under test
 .include ../netlist/doofold.spice
-xdut  vdd vss inp inn outp outn vcmref iref doofold
+xdut  vdd vss inp inn outp outn vcmref iref rst doofold
 
 .control
 save outp outn xdut.sump xdut.sumn

@@ -8,7 +8,7 @@ stb_cm bench: common-mode loop gain by Tian's double injection
 .param inject=0
 xota  vdd vss sumn sump outn outp vbp vbpc vbnc vbn gk fc_ota
 xcmfb vdd vss outn outp vcmref vbp vbf vcmc cmfb
-xbias vdd vss iref vbp vbpc vbnc vbn vbf pup bias_gen
+xbias vdd vss iref rst vbp vbpc vbnc vbn vbf pup bias_gen
 xfb   inp inn sump sumn outp outn vcmref pup vdd vss feedback
 .include ../netlist/wire_loads.spice
 

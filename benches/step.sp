@@ -4,7 +4,14 @@ step bench: 0.35 V differential step through the whole driver
 * below it and the largest step is 1 ns.
 .option reltol=1e-4 abstol=1e-13 vntol=1e-7
 
-.include rig.spice
+* supply with the ripple a digital core leaves on the rail
+vsup  vsrc   vr1    dc {vdd} ac 0
+vr100 vr1    vr2    sin(0 5m 100k)
+vr1m  vr2    0      sin(0 5m 1meg)
+.include supply.spice
+
+.include references.spice
+.include loads.spice
 
 * input, 0.8 V common mode through 1 kohm a side
 vinp  sigp   vss    pwl(0 0.8   0.2u 0.8   0.201u 0.7125 1.2u 0.7125 1.201u 0.8875)
@@ -14,7 +21,7 @@ rsn   sign   inn    1k
 
 * device under test
 .include ../netlist/doofold.spice
-xdut  vdd vss inp inn outp outn vcmref iref doofold
+xdut  vdd vss inp inn outp outn vcmref iref rst doofold
 
 .control
 save outp outn

@@ -2,7 +2,7 @@
 * bias_gen.spice   Wide-swing cascode bias and power-up pulse
 * ------------------------------------------------------------------------------
 
-.subckt bias_gen vdd vss iref vbp vbpc vbnc vbn vbf pup
+.subckt bias_gen vdd vss iref rst vbp vbpc vbnc vbn vbf pup
 
 * reference diode
 xnr0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=20    l=2    nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2      $ unit sink, takes the reference
@@ -14,10 +14,12 @@ xp1  np1  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=40    l=2    nf=4 ad=5.8 as=8.7
 
 * sink bias
 * vbn is mirrored back from vbp, not from iref, so the fold sinks track the PMOS sources.
-xp3  np3  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=40    l=2    nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7      $ unit source, 10 uA
-xpc3 vbn  vbpc np3 np3 sky130_fd_pr__pfet_01v8 w=40    l=1    nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7      $ same as xpc1
-xnc3 vbn  vbnc nn3 vss sky130_fd_pr__nfet_01v8 w=13.33 l=1    nf=2 ad=1.93 as=3.87 pd=13.9 ps=27.8    $ fold cascode density, so sink Vds matches
-xn3  nn3  vbn  vss vss sky130_fd_pr__nfet_01v8 w=60    l=6    nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74  $ unit of the fold sinks, 10 uA
+* The branch carries 80 uA rather than 10 so that vbn, loaded by 35 pF of sink gates,
+* still tracks at 1 MHz and cancels the load and tail currents that supply ripple moves.
+xp3  np3  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=320   l=2    nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ 8 units, 80 uA, so vbn follows vbp past 1 MHz
+xpc3 vbn  vbpc np3 np3 sky130_fd_pr__pfet_01v8 w=320   l=1    nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ 8 times xpc1
+xnc3 vbn  vbnc nn3 vss sky130_fd_pr__nfet_01v8 w=106.7 l=1    nf=16 ad=15.5 as=17.4 pd=111.4 ps=125.3 $ fold cascode density, so sink Vds matches
+xn3  nn3  vbn  vss vss sky130_fd_pr__nfet_01v8 w=480   l=6    nf=32 ad=69.6 as=74.0 pd=489.3 ps=519.9 $ 8 units of the fold sinks, 80 uA
 
 * PMOS cascode bias
 xnr2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=20    l=2    nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2      $ same unit as xnr0
@@ -25,16 +27,18 @@ xpd  vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=6.5   l=2    nf=1 ad=1.88 as=1.
 
 * NMOS cascode bias
 xp2  vbnc vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=40    l=2    nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7      $ unit source, 10 uA
-xnd  vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1.85  l=4    nf=1 ad=0.536 as=0.536 pd=4.28 ps=4.28  $ Vgs of cascode plus 0.25 V sink Vds
+xnd  vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=3     l=4    nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58      $ Vgs of cascode plus 0.2 V sink Vds, so the cascode keeps 0.2 V at 0.45 V out
 
 * follower sink bias
 xp4  vbf  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=40    l=2    nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7      $ unit source, 10 uA
 xnf  vbf  vbf  vss vss sky130_fd_pr__nfet_01v8 w=20    l=2    nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2      $ unit of the follower sinks
 
 * power-up timer
-* xct charges from empty once vbp forms; pup falls when it crosses the threshold of xi1.
+* xct charges from empty once vbp forms, and again after rst falls; pup falls
+* when it crosses the threshold of xi1.
 xpt  vc   vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=1     l=20   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ about 50 nA from vbp
 xct  vc   vss          sky130_fd_pr__cap_mim_m3_1 w=22    l=22                                         $ about 1 pF, 10 us after the ramp
+xrs  vc   rst  vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ empties xct within 1 us of rst
 
 * inverter chain
 xi1n i1   vc   vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=2    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long L limits crowbar on slow ramp

@@ -9,57 +9,65 @@
 * and bypassed by a MIM, so the follower on a 0.45 V output keeps its sink in
 * saturation. Each lift current is taken back out of the node it enters, so
 * neither the OTA nor the vcmref source carries it.
-xmgp  gp   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=8   w=32  nf=4  ad=4.64  as=6.96  pd=34.32  ps=51.48   $ 1.8 uA, 256 um2 because its mismatch moves the lift one to one
-xmgn  gn   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=8   w=32  nf=4  ad=4.64  as=6.96  pd=34.32  ps=51.48   $ same as xmgp
-xmgr  gr   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=8   w=32  nf=4  ad=4.64  as=6.96  pd=34.32  ps=51.48   $ same as xmgp
-xrgp  gp   vop  vss       sky130_fd_pr__res_high_po   w=0.35 l=134                                             $ 125 kohm, 0.22 V lift
-xrgn  gn   von  vss       sky130_fd_pr__res_high_po   w=0.35 l=134                                             $ same as xrgp
-xrgr  gr   vcmref vss     sky130_fd_pr__res_high_po   w=0.35 l=134                                             $ same as xrgp
-xcgp  gp   vop            sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                              $ 0.25 pF bypass
-xcgn  gn   von            sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                              $ same as xcgp
-xmhp  vop  vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=8   w=10  nf=1  ad=2.9   as=2.9   pd=20.58  ps=20.58   $ returns xmgp's current, 80 um2 since its noise lands on the output
-xmhn  von  vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=8   w=10  nf=1  ad=2.9   as=2.9   pd=20.58  ps=20.58   $ same as xmhp
-xmgq  dq   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=8   w=32  nf=4  ad=4.64  as=6.96  pd=34.32  ps=51.48   $ copy of xmgr's current
-xmkd  dq   dq   vss  vss  sky130_fd_pr__nfet_01v8     l=16  w=2   nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ strong inversion puts dq near gr, so xmgq matches xmgr
-xmkr  vcmref dq vss  vss  sky130_fd_pr__nfet_01v8     l=16  w=2   nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ returns xmgr's current from vcmref
+xmgp  gp     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     l=20     w=80     nf=4  ad=11.6  as=11.6  pd=81.16  ps=81.16  $ 1.8 uA, 1600 um2 because its mismatch moves the lift one to one; four fingers of 20 um for the lift array
+xmgn  gn     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     l=20     w=80     nf=4  ad=11.6  as=11.6  pd=81.16  ps=81.16  $ same as xmgp
+xmgr  gr     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     l=20     w=320    nf=16 ad=46.4  as=46.4  pd=324.64 ps=324.64  $ four units of xmgp into four resistors, for matching; sixteen fingers of 20 um for the lift array
+xrgp  gp     vop    vss           sky130_fd_pr__res_high_po   l=124.65 w=0.35                                            $ 125 kohm, 0.22 V lift; one snake of 6 strips, l as extracted
+xrgn  gn     von    vss           sky130_fd_pr__res_high_po   l=124.65 w=0.35                                            $ same as xrgp
+xrgr  gr     vcmref vss           sky130_fd_pr__res_high_po   l=124.65 w=0.35                                            $ same as xrgp
+xrgs  gr     vcmref vss           sky130_fd_pr__res_high_po   l=124.65 w=0.35                                            $ same as xrgp, beside xrgr
+xrgt  gr     vcmref vss           sky130_fd_pr__res_high_po   l=124.65 w=0.35                                            $ same as xrgp, beside xrgr
+xrgu  gr     vcmref vss           sky130_fd_pr__res_high_po   l=124.65 w=0.35                                            $ same as xrgp, beside xrgr
+xcgp  gp     vop                  sky130_fd_pr__cap_mim_m3_1  l=11     w=11                                              $ 0.25 pF bypass
+xcgn  gn     von                  sky130_fd_pr__cap_mim_m3_1  l=11     w=11                                              $ same as xcgp
+xmhp  vop    vbf    vss    vss    sky130_fd_pr__nfet_01v8     l=8      w=10     nf=4  ad=1.45  as=1.45  pd=11.16  ps=11.16  $ returns xmgp's current, 80 um2 since its noise lands on the output; four fingers for a common centroid
+xmhn  von    vbf    vss    vss    sky130_fd_pr__nfet_01v8     l=8      w=10     nf=4  ad=1.45  as=1.45  pd=11.16  ps=11.16  $ same as xmhp
+xmgq  dq     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     l=20     w=320    nf=16 ad=46.4  as=46.4  pd=324.64 ps=324.64  $ copy of xmgr's current; sixteen fingers of 20 um for the lift array
+xmkd  dq     dq     vss    vss    sky130_fd_pr__nfet_01v8     l=16     w=8      nf=4  ad=1.16  as=1.74  pd=9.16   ps=13.74  $ strong inversion puts dq near gr, so xmgq matches xmgr
+xmkr  vcmref dq     vss    vss    sky130_fd_pr__nfet_01v8     l=16     w=8      nf=4  ad=1.16  as=1.74  pd=9.16   ps=13.74  $ returns xmgr's current from vcmref
 
 * sense followers
-xmfp  vdd  gp   sp   sp   sky130_fd_pr__nfet_01v8_lvt l=0.5 w=60  nf=6  ad=8.7   as=11.6  pd=61.74  ps=82.32   $ 10 uA in weak inversion for the least Vgs
-xmfn  vdd  gn   sn   sn   sky130_fd_pr__nfet_01v8_lvt l=0.5 w=60  nf=6  ad=8.7   as=11.6  pd=61.74  ps=82.32   $ same as xmfp
-xmbp  sp   vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ one bias unit, 10 uA
-xmbn  sn   vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ same as xmbp
+xmfp  vdd    gp     sp     sp     sky130_fd_pr__nfet_01v8_lvt l=2      w=240    nf=12 ad=34.8  as=40.6  pd=243.48 ps=284.06  $ 10 uA in weak inversion for the least Vgs, 480 um2 for matching; fingers of 20 um to keep the pocket short
+xmfn  vdd    gn     sn     sn     sky130_fd_pr__nfet_01v8_lvt l=2      w=240    nf=12 ad=34.8  as=40.6  pd=243.48 ps=284.06  $ same as xmfp
+xmbp  sp     vbf    vss    vss    sky130_fd_pr__nfet_01v8     l=4      w=40     nf=4  ad=5.8   as=8.7   pd=41.16  ps=61.74  $ one bias unit, 10 uA, 160 um2 for matching
+xmbn  sn     vbf    vss    vss    sky130_fd_pr__nfet_01v8     l=4      w=40     nf=4  ad=5.8   as=8.7   pd=41.16  ps=61.74  $ same as xmbp
 
 * averaging
-xrap  sp   sc   vss       sky130_fd_pr__res_high_po   w=0.35 l=215                                             $ 200 kohm keeps follower current within 10%
-xran  sn   sc   vss       sky130_fd_pr__res_high_po   w=0.35 l=215                                             $ same as xrap
-xcap  sp   sc             sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                              $ 0.25 pF carries the average past the error amplifier's gate pole
-xcan  sn   sc             sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                              $ same as xcap
+xrap  sp     sc     vss           sky130_fd_pr__res_high_po   l=200.11 w=0.35                                            $ 200 kohm keeps follower current within 10%; one snake of 10 strips, l as extracted
+xran  sn     sc     vss           sky130_fd_pr__res_high_po   l=200.11 w=0.35                                            $ same as xrap
+xcap  sp     sc                   sky130_fd_pr__cap_mim_m3_1  l=11     w=11                                              $ 0.25 pF carries the average past the error amplifier's gate pole
+xcan  sn     sc                   sky130_fd_pr__cap_mim_m3_1  l=11     w=11                                              $ same as xcap
 
 * reference replica
-xmfr  vdd  gr   sr   sr   sky130_fd_pr__nfet_01v8_lvt l=0.5 w=60  nf=6  ad=8.7   as=11.6  pd=61.74  ps=82.32   $ matches xmfp
-xmbr  sr   vbf  vss  vss  sky130_fd_pr__nfet_01v8     l=2   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ matches xmbp
+* The replica is two follower units, lifted by four lift units into four
+* resistors, because its mismatch moves the common mode one to one, twice as
+* hard as that of either sense follower.
+xmfr  vdd    gr     sr     sr     sky130_fd_pr__nfet_01v8_lvt l=2      w=480    nf=24 ad=69.6  as=75.4  pd=486.96 ps=527.54  $ two units of xmfp at twice the current, same Vgs; fingers of 20 um to keep the pocket short
+xmbr  sr     vbf    vss    vss    sky130_fd_pr__nfet_01v8     l=4      w=80     nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9  $ two units of xmbp
 
 * error amplifier
-xmet  ea   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=160 nf=16 ad=23.2  as=26.1  pd=164.64 ps=185.22  $ 4 bias units, 40 uA
-xmes  da   sc   ea   ea   sky130_fd_pr__pfet_01v8_lvt l=1   w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9   $ lvt for headroom at ss_cold
-xmer  vcmc sr   ea   ea   sky130_fd_pr__pfet_01v8_lvt l=1   w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9   $ same as xmes
-xmda  da   da   vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9   $ balances xmdc
-xmdc  vcmc vcmc vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=120 nf=12 ad=17.4  as=20.3  pd=123.48 ps=144.06  $ 30 uA, 3 times the OTA's controlled sinks, wide to keep xmer's drain low
+xmet  ea     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     l=2      w=160    nf=16 ad=23.2  as=26.1  pd=164.64 ps=185.22  $ 4 bias units, 40 uA
+xmes  da     sc     ea     ea     sky130_fd_pr__pfet_01v8_lvt l=1      w=80     nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9  $ lvt for headroom at ss_cold
+xmer  vcmc   sr     ea     ea     sky130_fd_pr__pfet_01v8_lvt l=1      w=80     nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9  $ same as xmes
+xmda  da     da     vss    vss    sky130_fd_pr__nfet_01v8     l=4      w=80     nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9  $ balances xmdc
+xmdc  vcmc   vcmc   vss    vss    sky130_fd_pr__nfet_01v8     l=4      w=120    nf=12 ad=17.4  as=20.3  pd=123.48 ps=144.06  $ 30 uA, 3 times the OTA's controlled sinks, wide to keep xmer's drain low
 
 * integrating trim
 * A slow second path integrates the same error on xcti and steers up to
 * 20 uA into the vcmc diode. It removes the static common-mode error that the
 * fast path leaves; its 0.25 uA tail and 2 pF keep it far slower than the
 * fast path. The steering pair compares vi with dm, so the integrator rests
-* with its mirror balanced.
-xmit  it   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=1   nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58    $ a fortieth of a bias unit, 0.25 uA, for low gm
-xmi1  vi   sc   it   it   sky130_fd_pr__pfet_01v8_lvt l=4   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ 80 um2 for matching, its offset moves the common mode
-xmi2  dm   sr   it   it   sky130_fd_pr__pfet_01v8_lvt l=4   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ same as xmi1
-xmm2  dm   dm   vss  vss  sky130_fd_pr__nfet_01v8     l=10  w=8   nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ mirror diode, 80 um2 for matching, weak inversion keeps dm low
-xmm1  vi   dm   vss  vss  sky130_fd_pr__nfet_01v8     l=10  w=8   nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ same as xmm2
-xcti  vi   vss            sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5                                            $ 2 pF integrator
-xmjt  jt   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=80  nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9   $ 2 bias units, 20 uA steering range
-xmja  vcmc vi   jt   jt   sky130_fd_pr__pfet_01v8_lvt l=1   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ lvt for headroom under gates near 0.65 V
-xmjb  vss  dm   jt   jt   sky130_fd_pr__pfet_01v8_lvt l=1   w=20  nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16   $ same as xmja
+* with its mirror balanced. xmi1 reads sc through 0.5 Mohm, because its large
+* gate on sc itself put a pole in the fast path and took 20 degrees of margin.
+xmit  it     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     l=2      w=1      nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58  $ a fortieth of a bias unit, 0.25 uA, for low gm
+xrsf  sc     sf     vss           sky130_fd_pr__res_high_po   l=501.63 w=0.35                                            $ 0.5 Mohm keeps xmi1's gate off the fast path's sc; one snake of 24 strips, l as extracted
+xmi1  vi     sf     it     it     sky130_fd_pr__pfet_01v8_lvt l=16     w=80     nf=4  ad=11.6  as=11.6  pd=81.16  ps=81.16   $ 1280 um2, because its offset moves the common mode one to one; fingers of 20 um in two rows for a common centroid
+xmi2  dm     sr     it     it     sky130_fd_pr__pfet_01v8_lvt l=16     w=80     nf=4  ad=11.6  as=11.6  pd=81.16  ps=81.16   $ same as xmi1
+xmm2  dm     dm     vss    vss    sky130_fd_pr__nfet_01v8     l=20     w=16     nf=4  ad=2.32  as=2.32  pd=17.16  ps=17.16  $ mirror diode, 320 um2 for matching, weak inversion keeps dm low; four fingers for a common centroid
+xmm1  vi     dm     vss    vss    sky130_fd_pr__nfet_01v8     l=20     w=16     nf=4  ad=2.32  as=2.32  pd=17.16  ps=17.16  $ same as xmm2
+xcti  vi     vss                  sky130_fd_pr__cap_mim_m3_1  l=31.5   w=31.5                                            $ 2 pF integrator
+xmjt  jt     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     l=2      w=80     nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9  $ 2 bias units, 20 uA steering range
+xmja  vcmc   vi     jt     jt     sky130_fd_pr__pfet_01v8_lvt l=1      w=40     nf=4  ad=5.8   as=5.8   pd=41.16  ps=41.16  $ lvt for headroom under gates near 0.65 V; four fingers for a common centroid
+xmjb  vss    dm     jt     jt     sky130_fd_pr__pfet_01v8_lvt l=1      w=40     nf=4  ad=5.8   as=5.8   pd=41.16  ps=41.16  $ same as xmja
 
 .ends cmfb

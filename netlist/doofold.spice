@@ -7,14 +7,14 @@
 .include bias_gen.spice
 .include feedback.spice
 
-.subckt doofold vdd vss inp inn outp outn vcmref iref
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst
 
 * amplifier and common-mode loop
 xota  vdd vss sumn sump outn outp vbp vbpc vbnc vbn vcmc fc_ota
 xcmfb vdd vss outn outp vcmref vbp vbf vcmc cmfb
 
 * bias
-xbias vdd vss iref vbp vbpc vbnc vbn vbf pup bias_gen
+xbias vdd vss iref rst vbp vbpc vbnc vbn vbf pup bias_gen
 
 * feedback network
 xfb   inp inn sump sumn outp outn vcmref pup vdd vss feedback

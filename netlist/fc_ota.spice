@@ -20,12 +20,12 @@ xmkp  fp   vcmc vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=40  nf=4  ad=5.8  
 xmkn  fn   vcmc vss  vss  sky130_fd_pr__nfet_01v8     l=4   w=40  nf=4  ad=5.8   as=8.7   pd=41.16  ps=61.74   $ same as xmkp
 
 * folding cascodes
-xmcp  von  vbnc fp   vss  sky130_fd_pr__nfet_01v8     l=1   w=64  nf=8  ad=9.28  as=11.6  pd=66.32  ps=82.9    $ 47.5 uA at the density vbnc is made for
-xmcn  vop  vbnc fn   vss  sky130_fd_pr__nfet_01v8     l=1   w=64  nf=8  ad=9.28  as=11.6  pd=66.32  ps=82.9    $ same as xmcp
+xmcp  von  vbnc fp   vss  sky130_fd_pr__nfet_01v8     l=1   w=64  nf=8  ad=9.28  as=13.92 pd=66.32  ps=99.48   $ 47.5 uA at the density vbnc is made for
+xmcn  vop  vbnc fn   vss  sky130_fd_pr__nfet_01v8     l=1   w=64  nf=8  ad=9.28  as=13.92 pd=66.32  ps=99.48   $ same as xmcp
 
 * load cascodes
-xmqp  von  vbpc lp   lp   sky130_fd_pr__pfet_01v8     l=1   w=190 nf=19 ad=29    as=29    pd=205.8  ps=205.8    $ well on source keeps Vsg near 1.1 V at ss_cold
-xmqn  vop  vbpc ln   ln   sky130_fd_pr__pfet_01v8     l=1   w=190 nf=19 ad=29    as=29    pd=205.8  ps=205.8    $ same as xmqp
+xmqp  von  vbpc lp   lp   sky130_fd_pr__pfet_01v8     l=1   w=190 nf=19 ad=29    as=31.9  pd=205.8  ps=226.38   $ well on source keeps Vsg near 1.1 V at ss_cold
+xmqn  vop  vbpc ln   ln   sky130_fd_pr__pfet_01v8     l=1   w=190 nf=19 ad=29    as=31.9  pd=205.8  ps=226.38   $ same as xmqp
 
 * loads
 xmlp  lp   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8     l=2   w=190 nf=19 ad=29    as=29    pd=205.8  ps=205.8    $ 4.75 bias units, 47.5 uA, fold ratio near 1.94 for near-equal slew

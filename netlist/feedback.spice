@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* feedback.spice   Capacitive feedback, pseudo-resistors and reset switches
+* feedback.spice   Capacitive feedback, pseudo-resistors and reset paths
 * ------------------------------------------------------------------------------
 
 .subckt feedback inp inn sump sumn outp outn vcmref pup vdd vss
@@ -17,8 +17,12 @@ xcin3 sumn inn  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
 xcin4 sumn inn  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
 
 * feedback capacitors
-xcfp  sump outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit, gain of 4
-xcfn  sumn outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit, gain of 4
+* Each feedback unit is drawn 0.25% larger than an input unit, which sets the
+* ratio to 3.980. The loop gain then brings every corner to 3.963 V/V or more
+* and leaves each swing row 0.5 mV or more, where a ratio of 4 left none under
+* the supply ripple.
+xcfp  sump outn sky130_fd_pr__cap_mim_m3_1 w=15.7  l=15.7   $ 0.25% over the input unit, so the ratio is 3.980
+xcfn  sumn outp sky130_fd_pr__cap_mim_m3_1 w=15.7  l=15.7   $ same as xcfp
 
 * feed-forward capacitors
 xcxp  outp inp  sky130_fd_pr__cap_mim_m3_1 w=12.89 l=12.89  $ 0.34 pF, cancels edge kick through Cf
@@ -55,18 +59,39 @@ xrnb5 gn5  gn5  outp   outp   sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 a
 xivp  pupb pup  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives gates only
 xivn  pupb pup  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives gates only
 
-* The clamp runs from each summing node to its own opposite output, so the OTA sits
-* in unity feedback while pup is high. The middle node goes to vcmref once pup falls,
-* so the switch on the summing node is left with no voltage across it.
+* Each reset path lies across its feedback capacitor, from the summing node to the
+* output it feeds back from, like the pseudo-resistor. Every switch has its well on
+* its own source and the pairs are back to back, so no junction runs from a summing
+* node to a fixed potential; off, the path only adds 0.1 pA at 0.35 V to the stack.
+* The 0.44 Mohm of poly sets the reset loop's pole and zero a decade below its
+* crossover, whatever the switches do over the corners.
 
-* reset switches, sump side
-xs1p  swp  pupb sump   vcmref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.2 to 0.7 Mohm on
-xs2p  swp  pupb outn   vdd    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ wide against body effect
-xs3p  swp  pup  vcmref vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds middle node only
+* reset path, sump to outn
+xs1p  m1p  pupb sump   sump   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 10 to 40 kohm on, well on its own source
+xs2p  m1p  pupb r1p    r1p    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1p
+xs3p  m2p  pupb r1p    r1p    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1p
+xs4p  m2p  pupb r2p    r2p    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1p
+xr1p  r2p  r3p  vss    sky130_fd_pr__res_high_po   w=0.35 l=120                                          $ 110 kohm segment, 0.44 Mohm in four
+xr2p  r3p  r4p  vss    sky130_fd_pr__res_high_po   w=0.35 l=120                                          $ same as xr1p
+xr3p  r4p  r5p  vss    sky130_fd_pr__res_high_po   w=0.35 l=120                                          $ same as xr1p
+xr4p  r5p  r6p  vss    sky130_fd_pr__res_high_po   w=0.35 l=120                                          $ same as xr1p
+xs5p  m3p  pupb r6p    r6p    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1p
+xs6p  m3p  pupb r7p    r7p    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1p
+xs7p  m4p  pupb r7p    r7p    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1p
+xs8p  m4p  pupb outn   outn   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1p
 
-* reset switches, sumn side
-xs1n  swn  pupb sumn   vcmref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.2 to 0.7 Mohm on
-xs2n  swn  pupb outp   vdd    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ wide against body effect
-xs3n  swn  pup  vcmref vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds middle node only
+* reset path, sumn to outp
+xs1n  m1n  pupb sumn   sumn   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 10 to 40 kohm on, well on its own source
+xs2n  m1n  pupb r1n    r1n    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1n
+xs3n  m2n  pupb r1n    r1n    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1n
+xs4n  m2n  pupb r2n    r2n    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1n
+xr1n  r2n  r3n  vss    sky130_fd_pr__res_high_po   w=0.35 l=120                                          $ 110 kohm segment, 0.44 Mohm in four
+xr2n  r3n  r4n  vss    sky130_fd_pr__res_high_po   w=0.35 l=120                                          $ same as xr1n
+xr3n  r4n  r5n  vss    sky130_fd_pr__res_high_po   w=0.35 l=120                                          $ same as xr1n
+xr4n  r5n  r6n  vss    sky130_fd_pr__res_high_po   w=0.35 l=120                                          $ same as xr1n
+xs5n  m3n  pupb r6n    r6n    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1n
+xs6n  m3n  pupb r7n    r7n    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1n
+xs7n  m4n  pupb r7n    r7n    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1n
+xs8n  m4n  pupb outp   outp   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1n
 
 .ends feedback

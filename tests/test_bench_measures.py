@@ -122,6 +122,24 @@ def test_startup_never_ready(run_bench):
     assert_no_pass(result, "ready_us", lambda number: number < 1000)
 
 
+@pytest.mark.parametrize("bench, double, ready_us", [
+    ("startup_slow", "double_slow_pup.spice", 10.0005),
+    ("startup_slow", "double_slow_late_cm.spice", 29),
+    ("reset", "double_reset_pup.spice", 10),
+    ("reset", "double_reset_late_sump.spice", 15),
+    ("reset", "double_reset_relapse.spice", 21.0005),
+])
+def test_ready_after_reset(run_bench, bench, double, ready_us):
+    result = run_bench(bench, double)
+    assert value(result, "ready_us") == pytest.approx(ready_us, abs=0.05)
+
+
+@pytest.mark.parametrize("bench", ["startup_slow", "reset"])
+def test_reset_that_never_ends(run_bench, bench):
+    result = run_bench(bench, "double_slow_stuck.spice")
+    assert_no_pass(result, "ready_us", lambda number: number < 1000)
+
+
 # power
 
 def test_power_known_current(run_bench):
@@ -163,6 +181,18 @@ def test_psrr_at_100khz(run_bench):
     result = run_bench("psrr", "double_psrr_poles.spice")
     expected = 20 * math.log10(4 / math.sqrt(2) / 0.004)
     assert value(result, "psrr_db") == pytest.approx(expected, abs=0.1)
+
+
+def test_psrr_common_mode_at_1mhz(run_bench):
+    result = run_bench("psrr", "double_psrr_cm.spice")
+    assert value(result, "psrr_cm_1mhz_db") == pytest.approx(20, abs=0.01)
+    assert value(result, "psrr_db") == pytest.approx(60, abs=0.1)
+
+
+def test_psrr_common_mode_frequency(run_bench):
+    # a high-pass that reads 80 dB at 100 kHz and 60 dB at 1 MHz
+    result = run_bench("psrr", "double_psrr_cm_pole.spice")
+    assert value(result, "psrr_cm_1mhz_db") == pytest.approx(60, abs=0.01)
 
 
 def test_psrr_dead_driver(run_bench):

@@ -11,13 +11,19 @@ import pytest
 GAIN, POLE_1, POLE_2 = 1000, 10e3, 3e6
 CM_GAIN, CM_POLE_1, CM_POLE_2 = 50, 50e3, 1 / (2 * math.pi * 100e3 * 1e-12)
 C_IN, C_F, C_GATE, R_SOURCE = 2e-12, 0.5e-12, 0.5e-12, 1e3
+R_RESET = 500e3
 
 
-def differential_loop(frequency):
+def differential_loop(frequency, reset_conductance=0.0):
     s = 2j * math.pi * frequency
     amplifier = GAIN / ((1 + s / (2 * math.pi * POLE_1)) * (1 + s / (2 * math.pi * POLE_2)))
     input_branch = s * C_IN / (1 + s * R_SOURCE * C_IN)
-    return amplifier * s * C_F / (s * C_F + input_branch + s * C_GATE)
+    feedback = s * C_F + reset_conductance
+    return amplifier * feedback / (feedback + input_branch + s * C_GATE)
+
+
+def reset_loop(frequency):
+    return differential_loop(frequency, 1 / R_RESET)
 
 
 def common_mode_loop(frequency):
@@ -54,6 +60,16 @@ def test_known_loop(run_bench, bench, loop):
     assert found["pm_deg"][0] == pytest.approx(margin, abs=1.0)
 
 
+def test_stb_dm_reset_loop_with_rst_high(run_bench):
+    # the double joins each summing node to its output through 500 kohm while rst is high
+    found, log = run_bench("stb_dm", "double_blocks.spice")
+    _, margin = crossing(reset_loop)
+    _, signal_margin = crossing(differential_loop)
+    assert abs(margin - signal_margin) > 3
+    assert found["pm_reset_deg"] == pytest.approx([margin], abs=1.0), log[-2000:]
+    assert found["pm_deg"][0] == pytest.approx(signal_margin, abs=1.0)
+
+
 def test_stb_dm_margin_is_not_its_complement(run_bench):
     found, _ = run_bench("stb_dm", "double_blocks.spice")
     assert 40 < found["pm_deg"][0] < 80
@@ -73,7 +89,7 @@ def test_ol_gain_known_amplifier(run_bench):
 
 def test_stb_dm_no_crossing_gives_no_margin(run_bench):
     found, _ = run_bench("stb_dm", "double_weak.spice")
-    assert "pm_deg" not in found and "fc_mhz" not in found
+    assert "pm_deg" not in found and "fc_mhz" not in found and "pm_reset_deg" not in found
 
 
 def test_stb_cm_no_crossing_gives_no_margin(run_bench):
@@ -84,3 +100,25 @@ def test_stb_cm_no_crossing_gives_no_margin(run_bench):
 def test_stb_dm_reversed_loop_has_no_margin(run_bench):
     found, _ = run_bench("stb_dm", "double_flipped.spice")
     assert "pm_deg" not in found or found["pm_deg"][0] < 10
+    assert "pm_reset_deg" not in found or found["pm_reset_deg"][0] < 10
+
+
+# offset gain
+
+def test_dc_gain_unity_loop(run_bench):
+    # gain 1000 inside a unity DC loop through the 1 Tohm returns
+    found, log = run_bench("dc_gain", "double_blocks.spice")
+    assert found["offset_gain"] == pytest.approx([GAIN / (GAIN + 1)], abs=1e-4), log[-2000:]
+
+
+def test_dc_gain_leak_doubles(run_bench):
+    # 1 Tohm from each summing node to ground halves the DC feedback
+    leaks = "rlp sump vss 1t\nrln sumn vss 1t\n"
+    found, log = run_bench("dc_gain", "double_blocks.spice", wire_loads=leaks)
+    assert found["offset_gain"] == pytest.approx([2 * GAIN / (GAIN + 2)], abs=1e-4), log[-2000:]
+
+
+def test_dc_gain_weak_amplifier(run_bench):
+    # an OTA gain of one leaves half the offset at the output
+    found, log = run_bench("dc_gain", "double_weak.spice")
+    assert found["offset_gain"] == pytest.approx([0.5], abs=1e-4), log[-2000:]

@@ -57,10 +57,31 @@ def test_idle_device_excluded():
     assert [device.name for device in result.excluded] == ["m.xdut.xfb.xmr1.msky1"]
 
 
+def test_fold_ratio_by_kind():
+    # pair 2 x 50 uA, one 6 um sink of 90 uA; the 1 um cascode and the idle switch do not count
+    devices = op_audit.read_tables((CASES / "op_synthetic.txt").read_text())
+    assert op_audit.fold_ratio(devices) == pytest.approx(0.9, abs=1e-9)
+
+
+def test_fold_ratio_swapped_signs():
+    devices = op_audit.read_tables((CASES / "op_pmos_swapped.txt").read_text())
+    assert op_audit.fold_ratio(devices) == pytest.approx(0.9, abs=1e-9)
+
+
+def test_fold_ratio_of_the_driver():
+    # the op bench's log at tt on the schematic, summed here by instance name instead
+    devices = op_audit.read_tables((CASES / "op_doofold_tt.txt").read_text())
+    current = {device.name: abs(device.values["id"]) for device in devices}
+    sinks = sum(current[f"m.xdut.xota.{name}.msky"] for name in ("xmsp", "xmsn", "xmkp", "xmkn"))
+    pair = sum(current[f"m.xdut.xota.{name}.msky"] for name in ("xmip", "xmin"))
+    assert 1.5 < sinks / pair < 2.0
+    assert op_audit.fold_ratio(devices) == pytest.approx(sinks / pair, rel=1e-9)
+
+
 def test_script_output():
     run = run_script(CASES / "op_synthetic.txt")
     assert run.returncode == 0, run.stderr
-    assert figure_lines(run.stdout) == ["vds_vdsat_min = 1.8"]
+    assert figure_lines(run.stdout) == ["vds_vdsat_min = 1.8", "fold_ratio = 0.9"]
     assert "excluded, carrying under 0.1 uA: m.xdut.xfb.xmr1.msky1" in run.stdout.splitlines()
 
 
@@ -73,11 +94,11 @@ def test_ngspice_sample():
 
 
 def test_log_from_signoff_dir(tmp_path):
-    (tmp_path / "run.log").write_text((CASES / "op_ngspice_sample.txt").read_text())
+    (tmp_path / "run.log").write_text((CASES / "op_synthetic.txt").read_text())
     run = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
                          cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert run.returncode == 0, run.stderr
-    assert figure_lines(run.stdout) == ["vds_vdsat_min = 1.25326"]
+    assert figure_lines(run.stdout) == ["vds_vdsat_min = 1.8", "fold_ratio = 0.9"]
 
 
 # failures
@@ -90,6 +111,8 @@ def test_log_from_signoff_dir(tmp_path):
     ("op_no_vdsat.txt", "lacks vdsat"),
     ("op_all_idle.txt", "no device carries"),
     ("op_zero_vdsat.txt", "vdsat 0.0"),
+    ("op_no_length.txt", "lacks l"),
+    ("op_ngspice_sample.txt", "no device under m.xdut.xota."),
 ])
 def test_bad_log_fails(name, reason):
     run = run_script(CASES / name)

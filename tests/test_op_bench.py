@@ -5,11 +5,6 @@
 import pytest
 
 
-def test_fold_ratio_each_side(run_bench):
-    found, log = run_bench("op", "double_op.spice")
-    assert found["fold_ratio"] == pytest.approx([80 / 50, 85 / 50], abs=1e-4), log[-2000:]
-
-
 def test_output_common_mode(run_bench):
     found, _ = run_bench("op", "double_op.spice")
     assert found["vocm_v"] == pytest.approx([0.80], abs=1e-6)

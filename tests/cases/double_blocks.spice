@@ -29,18 +29,18 @@ bx   x    vss  v = 0.5 + 2.5 * ((v(vop) + v(von)) / 2 - v(vcmref))
 ro   x    vcmc 100k
 .ends cmfb
 
-* bias lines held by resistors only
-.subckt bias_gen vdd vss iref vbp vbpc vbnc vbn vbf pup
+* bias lines held by resistors only, pup follows rst
+.subckt bias_gen vdd vss iref rst vbp vbpc vbnc vbn vbf pup
 rr   iref vss  10k
 rp   vbp  vss  1meg
 rpc  vbpc vss  1meg
 rnc  vbnc vss  1meg
 rn   vbn  vss  1meg
 rf   vbf  vss  1meg
-ru   pup  vss  1meg
+bu   pup  vss  v = v(rst)
 .ends bias_gen
 
-* 2 pF in, 0.5 pF back, 1 Tohm for the bias
+* 2 pF in, 0.5 pF back, 1 Tohm for the bias, 500 kohm across Cf while pup is at 1.8 V
 .subckt feedback inp inn sump sumn outp outn vcmref pup vdd vss
 cip  inp  sump 2p
 cin  inn  sumn 2p
@@ -48,4 +48,6 @@ cfp  outn sump 0.5p
 cfn  outp sumn 0.5p
 rfp  outn sump 1t
 rfn  outp sumn 1t
+bsp  outn sump i = v(pup) / 1.8 * v(outn, sump) / 500k
+bsn  outp sumn i = v(pup) / 1.8 * v(outp, sumn) / 500k
 .ends feedback

@@ -16,7 +16,7 @@ msky130_fd_pr__pfet_01v8 n1 n1 0 0 standin w=10u l=1u
 i1   0    n1   {current}
 .ends sky130_fd_pr__pfet_01v8
 
-* tail 100 uA, sinks 70 + 10 uA on one side and 75 + 10 uA on the other
+* stand-in devices, so that the bench prints a device table
 .subckt standin_ota vdd vss
 xmt  a a a a sky130_fd_pr__pfet_01v8 current=100u
 xmsp a a a a sky130_fd_pr__nfet_01v8 current=70u
@@ -27,7 +27,7 @@ rtie a vss 1k
 .ends standin_ota
 
 * outputs at 0.81 and 0.79 V, summing nodes at 0.83 and 0.78 V
-.subckt doofold vdd vss inp inn outp outn vcmref iref
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst
 xota vdd vss standin_ota
 vop  outp vss 0.81
 von  outn vss 0.79

@@ -30,7 +30,7 @@ ro   x    vcmc 100k
 .ends cmfb
 
 * bias lines held by resistors only
-.subckt bias_gen vdd vss iref vbp vbpc vbnc vbn vbf pup
+.subckt bias_gen vdd vss iref rst vbp vbpc vbnc vbn vbf pup
 rr   iref vss  10k
 rp   vbp  vss  1meg
 rpc  vbpc vss  1meg
