@@ -1,0 +1,577 @@
+==================================
+Doofold ADC driver, SKY130, 1.8 V
+==================================
+
+1. Description
+==============
+
+Doofold is a fully differential ADC driver for the SAR converter of a wearable
+ECG and PPG chip. It is a continuous-time capacitive amplifier with a closed-loop
+gain of 4, built around one PMOS-input folded-cascode OTA on SKY130 1.8 V devices.
+Each input charges a 2 pF MIM capacitor into a summing node, and 0.5 pF MIM
+capacitors close the loop from the opposite outputs. MOS pseudo-resistors across
+the feedback capacitors set the summing nodes to the output common mode of 0.8 V,
+so the stage passes no DC. A continuous-time common-mode loop senses both outputs
+with lifted nfet_01v8_lvt source followers, compares them with a matched replica
+of the 0.8 V reference and steers part of the folding sinks. A wide-swing cascode
+bias generator runs every branch from a 10 uA reference and times the reset.
+
+The design rests on the folded current budget. The OTA's tail carries 100 uA,
+each folding sink 97.5 uA and each output branch 47.5 uA, so the folding current
+is 1.93 to 1.95 times half the tail current (op, every corner), and every
+conducting device keeps Vds/Vdsat of 1.67 or more at rest.
+
+2. Block diagram
+================
+
+The figure shows the signal path and the loops. Each input charges the summing
+node that feeds the OTA's inverting side, and the feedback closes from the
+opposite output.
+
+::
+
+                      Cf 0.5 pF || pseudo-resistor || reset path
+                  +--------||--/\/\--------+
+                  |                        |
+  inp --1k---||---+-- sump --> vin  vop ---+---> outn ---| 2 pF
+             Cin 2 pF          fc_ota
+  inn --1k---||---+-- sumn --> vip  von ---+---> outp ---| 2 pF
+                  |                        |
+                  +--------||--/\/\--------+
+                                 vcmc ^      outp, outn
+                                      |         v
+             vcmref 0.8 V -------> [        cmfb        ]
+  iref 10 uA --> [ bias_gen ] --> vbp vbpc vbnc vbn vbf
+  rst ---------> [          ] --> pup --> reset paths
+
+The blocks and their views are listed below. fc_ota and cmfb are drawn; bias_gen
+and the feedback network stay schematic, as the specification allows for the
+capacitors and pseudo-resistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Views
+     - Contents
+   * - fc_ota
+     - netlist/fc_ota.spice, layout/fc_ota.tcl
+     - Tail, pfet_01v8_lvt input pair, folding sinks, NMOS and PMOS cascodes,
+       PMOS loads
+   * - cmfb
+     - netlist/cmfb.spice, layout/cmfb.tcl
+     - Lifted sense followers, replica, error amplifier, integrating trim
+   * - bias_gen
+     - netlist/bias_gen.spice
+     - Wide-swing cascode bias, power-up and reset timer
+   * - feedback
+     - netlist/feedback.spice
+     - Input, feedback and feed-forward MIM capacitors, pseudo-resistors,
+       reset paths
+   * - OTA model
+     - model/doofold_ota.va
+     - Verilog-A model of fc_ota, cmfb and bias_gen together
+
+3. Ports
+========
+
+The top level, netlist/doofold.spice, has the ports below in this order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - supply
+     - Ground
+   * - inp, inn
+     - input
+     - Differential input at 0.8 V common mode, from a 1 kohm source
+   * - outp, outn
+     - output
+     - To the SAR sampling capacitors, 2 pF each
+   * - vcmref
+     - input
+     - 0.8 V common-mode reference, high impedance
+   * - iref
+     - input
+     - 10 uA reference current into the driver
+   * - rst
+     - input
+     - Reset, active high, 1.8 V CMOS from the chip's logic
+
+4. Operating conditions
+=======================
+
+The driver is specified over the conditions below. Every figure of section 5
+is the worst over the five corners that the table names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Passives
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - nominal
+   * - ss_cold
+     - ss
+     - 1.62
+     - -20
+     - high R and C
+   * - ss_hot
+     - ss
+     - 1.62
+     - 85
+     - high R and C
+   * - ff_cold
+     - ff
+     - 1.98
+     - -20
+     - low R and C
+   * - ff_hot
+     - ff
+     - 1.98
+     - 85
+     - low R and C
+
+The supply reaches the driver through 0.5 ohm and 1 nH with 200 pF of on-chip
+decoupling. In the step bench it carries 5 mV peak at 100 kHz and 5 mV peak at
+1 MHz throughout, as a digital core beside the driver leaves on the rail.
+
+5. Characteristics
+==================
+
+The table gives every row of the specification with its limit, its worst value
+over the corners and its source. All transistor figures come from the last whole
+run of `signoff run signoff/doofold.toml`, in which fc_ota and cmfb are their
+extracted layouts (capacitance) and bias_gen and the feedback network their
+schematics with junction areas and estimated wire loads between blocks
+("extracted core" below). Model figures come from the model bench of the same
+run, fitted at each corner to that corner's extracted-core runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst value
+     - Source and run
+   * - Closed-loop gain, typical
+     - 3.96 to 4.04 V/V
+     - 3.966 V/V
+     - step, tt, extracted core
+   * - Closed-loop gain
+     - 3.96 to 4.04 V/V
+     - 3.964 V/V
+     - step, ff_hot, extracted core
+   * - Open-loop differential DC gain
+     - at least 60 dB
+     - 66.3 dB
+     - ol_gain, ff_hot, extracted core
+   * - Settling to 0.1%, 0.35 V step
+     - at most 500 ns
+     - 337 ns
+     - step, ss_hot, extracted core
+   * - Lowest output during the step
+     - at least 0.45 V
+     - 0.4523 V
+     - step, ff_cold, extracted core
+   * - Highest output during the step
+     - at most 1.15 V
+     - 1.1488 V
+     - step, ss_hot, extracted core
+   * - Differential loop phase margin
+     - at least 60 deg
+     - 84.8 deg
+     - stb_dm, ff_cold, extracted core
+   * - Common-mode loop phase margin
+     - at least 45 deg
+     - 62.9 deg
+     - stb_cm, ff_cold, extracted core
+   * - VDD rejection at 100 kHz, input-referred
+     - at least 46 dB
+     - 60.6 dB
+     - psrr, ff_cold, 30 mismatch samples at each corner, extracted core
+   * - Input-referred noise, 10 Hz to 100 kHz
+     - at most 15 uVrms
+     - 13.0 uVrms
+     - noise (.noise), ff_hot, extracted core
+   * - Power at typical and 1.8 V
+     - at most 1.2 mW
+     - 0.814 mW
+     - power (transient), tt, extracted core
+   * - Least Vds/Vdsat at rest
+     - at least 1.5
+     - 1.67
+     - op, ff_hot, extracted core
+   * - Fold ratio
+     - 1.5 to 2.0
+     - 1.934 to 1.947
+     - op, ff_cold and ss_cold, extracted core
+   * - Output common mode at rest
+     - 0.79 to 0.81 V
+     - 0.8001 V
+     - op, ff_hot, extracted core
+   * - Start-up from a 10 us supply ramp
+     - at most 50 us
+     - 15.4 us
+     - startup, ss_cold, extracted core
+   * - Model settling against the transistors
+     - at most 15%
+     - 7.1%
+     - model bench, ss_hot, model against extracted core
+   * - Output offset, 3 sigma (stretch)
+     - within 10 mV
+     - 3.58 mV
+     - offset, tt, 30 mismatch samples, extracted core
+   * - THD at 1.4 Vpp and 1 kHz (stretch)
+     - at most -70 dBc
+     - -75.9 dBc
+     - model bench, ss_hot, model
+
+The design adds its own rows, which the next table gives from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst value
+     - Source and run
+   * - Summing node against output common mode at rest
+     - at most 50 mV
+     - 0.25 mV
+     - op, tt, extracted core
+   * - Start-up with mismatch
+     - at most 50 us
+     - 13.8 us
+     - startup, tt, 5 samples, extracted core
+   * - Differential output per volt of OTA input offset
+     - 0.9 to 1.1 V/V
+     - 0.9992 V/V
+     - dc_gain, ss_cold, extracted core
+   * - Differential phase margin with rst high
+     - at least 45 deg
+     - 81.2 deg
+     - stb_dm, ff_cold, extracted core
+   * - Ready after a 1 ms supply ramp under rst
+     - at most 50 us
+     - 13.4 us
+     - startup_slow, ss_cold, extracted core
+   * - Ready after a late input common mode and a reset
+     - at most 50 us
+     - 13.4 us
+     - reset, ss_cold, extracted core
+   * - Output common mode over mismatch, 3 sigma
+     - 0.797 to 0.803 V
+     - 0.7976 to 0.8029 V
+     - op, tt, 30 samples, extracted core
+   * - Settling of the model
+     - at most 500 ns
+     - 313 ns
+     - model bench, ss_hot, model
+
+Beside the rows, the psrr bench prints the output common mode against the
+supply at 1 MHz: 20.0 dB (ss_cold) to 24.8 dB (ff_cold) of rejection. The OTA
+keeps 62.2 dB (ss_hot) to 65.2 dB (ss_cold) of gain with its outputs held at
+0.45 and 1.15 V (ol_gain, gain_swing_db).
+
+6. Mismatch
+===========
+
+The specification's swing rows hold at the nominal devices. Mismatch moves the
+settled outputs further, and the table gives the step bench over 30 fixed-seed
+samples at tt (`make mismatch`, extracted core); these figures gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit at the nominal devices
+     - Over 30 samples
+     - Samples outside
+   * - Lowest output during the step
+     - at least 0.45 V
+     - 0.4492 to 0.4559 V
+     - 2 of 60 outputs
+   * - Highest output during the step
+     - at most 1.15 V
+     - 1.1441 to 1.1501 V
+     - 1 of 60 outputs
+   * - Closed-loop gain
+     - 3.96 to 4.04 V/V
+     - 3.9643 to 3.9679 V/V
+     - none
+   * - Settling to 0.1%
+     - at most 500 ns
+     - 262 to 270 ns
+     - none
+
+Under mismatch the outputs reach 0.8 mV beyond the swing limits at worst, which
+the converter's input range must allow for.
+
+The untrimmed differential output offset is 3.58 mV at 3 sigma and the output
+common mode 0.7976 to 0.8029 V at 3 sigma (section 5). The DC gain from an OTA
+input offset to the output is 0.9992 to 0.9998 at every corner, because no
+junction leaks a summing node to a fixed potential.
+
+7. Reset and start-up
+=====================
+
+bias_gen holds the reset pulse pup high while rst is high and for about 10 us
+after it falls, and for about 10 us after the bias forms at power-up. While pup
+is high, each summing node is joined to the output it feeds back from through
+0.44 Mohm of poly and four switch pairs whose wells sit on their own sources, so
+the OTA sits in unity DC feedback with 81 degrees of margin or more and each
+feedback capacitor is emptied. The user releases the driver in this order:
+
+1. Hold rst high while VDD ramps, until VDD, iref, vcmref and the input common
+   mode have settled.
+2. Hold the stage ahead idle and release rst. The driver is ready 11.4 to
+   13.4 us later (startup_slow, every corner).
+3. Assert rst again for at least 10 us whenever the input common mode has
+   moved. A common-mode move without a reset shifts the summing nodes by two
+   thirds of it and can cut the input pair off for seconds.
+
+A supply that rises within about 10 us needs no rst: the driver is ready 11.8
+to 15.4 us after VDD reaches 90% (startup, every corner). The reset stores the
+differential input present when pup falls as the output's zero.
+
+8. Model
+========
+
+model/doofold_ota.va stands for fc_ota, cmfb and bias_gen with the ports vdd,
+vss, vip, vin, vop, von and vcmref. It is compiled by OpenVAF (`make model`) and
+loaded by ngspice as an OSDI library. Its equations are a transconductor with a
+tanh limit into the dominant pole, a load that grows with the square of the
+output for the gain's fall towards the swing limits, the doublet that the
+common-mode sense network puts on the outputs, a second pole, a soft clamp at the
+swing limits, input-referred white and flicker noise, input capacitance and
+supply terms in the differential and common-mode outputs.
+
+The model bench (model/fit.py, the command bench `model`) fits it at each corner
+to runs of the extracted core: the ol_gain arrangement for gain, poles, doublet,
+input capacitance, supply terms and the gain at the swing extremes, operating
+points there with the outputs pinned for the swing limits, noise there for the
+input noise, and the driver's step, a large step, for the slew rate, which it
+reads after the input edge's feed-forward kick, where the OTA slews its real
+load. It then runs the model in the driver's transistor
+feedback network with the same loads, ripple and source, and compares its
+settling with the transistor step at that corner. The fitted parameters and the
+comparison, from the last sign-off run, are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - DC gain (dB)
+     - 67.0
+     - 67.3
+     - 67.0
+     - 66.6
+     - 66.3
+   * - Gain at 0.45 and 1.15 V out (dB)
+     - 64.8
+     - 65.3
+     - 62.3
+     - 65.2
+     - 62.6
+   * - Dominant pole (kHz)
+     - 18.0
+     - 16.6
+     - 14.7
+     - 22.7
+     - 20.1
+   * - Second pole (MHz)
+     - 72.5
+     - 66.7
+     - 67.1
+     - 74.5
+     - 69.4
+   * - Doublet zero and pole (MHz)
+     - 2.60, 2.69
+     - 2.22, 2.28
+     - 2.00, 2.06
+     - 3.50, 3.65
+     - 3.68, 3.86
+   * - Slew rate, differential (V/us)
+     - 29.9
+     - 26.4
+     - 25.9
+     - 34.4
+     - 33.2
+   * - Swing limits (V)
+     - 0.092, 1.664
+     - 0.055, 1.578
+     - 0.081, 1.589
+     - 0.083, 1.661
+     - 0.113, 1.689
+   * - Input capacitance (fF)
+     - 559
+     - 527
+     - 586
+     - 540
+     - 605
+   * - White noise (nV/rtHz), flicker corner (kHz)
+     - 17.5, 9.1
+     - 15.7, 10.7
+     - 19.4, 7.6
+     - 15.8, 11.0
+     - 19.6, 7.7
+   * - Common mode per volt of supply (dB)
+     - -23.3
+     - -19.7
+     - -21.1
+     - -24.8
+     - -23.1
+   * - Settling, transistors (ns)
+     - 266
+     - 298
+     - 337
+     - 227
+     - 250
+   * - Settling, model (ns)
+     - 266
+     - 281
+     - 313
+     - 223
+     - 243
+   * - Settling error (%)
+     - 0.1
+     - 5.7
+     - 7.1
+     - 1.8
+     - 3.1
+   * - THD, 1.4 Vpp at 1 kHz (dBc)
+     - -84.1
+     - -85.4
+     - -75.9
+     - -87.4
+     - -77.3
+
+The THD comes from a 5 ms record of the model in the transistor feedback
+network, over its last four periods and ten harmonics. Its distortion is the
+model's gain compression towards the swing limits, fitted from the OTA's gain
+with its outputs held at 0.45 and 1.15 V; the pseudo-resistors and reset paths
+are transistors in that run.
+
+9. Layout and area
+==================
+
+fc_ota and cmfb are drawn by one Magic Tcl script each from the kit's device
+generators (layout/fc_ota.tcl, layout/cmfb.tcl). fc_ota has a two-row
+common-centroid input pair with dummies in its own n-well on the tail, the tail
+on its own VDD strip, and separate VSS strips for the folding sinks and the
+output branches. cmfb puts each follower in its own p-well pocket inside one deep
+n-well, matches the lift sources, followers, sinks and pairs in common-centroid
+or interdigitated groups, draws its poly resistors as single snakes and shields
+the trim path from the outputs. The table gives each block's area and wiring
+from their own configurations, both of which reach SIGNOFF PASS with zero DRC
+errors (KLayout and Magic decks) and an LVS match.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Extracted wiring (fF)
+     - Own row, worst (extracted)
+   * - fc_ota
+     - 20633
+     - 1718
+     - Open-loop gain 66.3 dB, ff_hot (limit 60 dB)
+   * - cmfb
+     - 87549
+     - 6657
+     - Common-mode phase margin 63.1 deg, ff_cold (limit 45 deg)
+
+The drawn blocks take 108200 um2. bias_gen and the feedback network are not
+drawn; their devices, capacitors and resistors cover 8100 um2 by their netlist
+sizes, so the driver's area is estimated at 0.13 to 0.15 mm2 with spacing and
+wiring. The pictures are doc/fc_ota_layout.png and doc/cmfb_layout.png.
+
+10. Sizing
+==========
+
+sizing/size.py (`make sizing`) sweeps the kit's devices at the five corners and
+sizes the OTA twice: from the 0.18 um starting point of the folded-cascode design
+memo (section 2.3: 100 uA tail, 80 uA folding current, 30 uA output branch) and
+from the driver's currents. Its report, doc/sizing_report.txt, gives every
+device's W, L and Vdsat beside the netlist's and each device's Vds/Vdsat at each
+corner on the schematic. The design departs from that starting point as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Departure
+     - Reason
+   * - Output branches carry 47.5 uA rather than 30 uA
+     - A fold ratio near 1.94 balances the slewing currents of the two outputs,
+       which at 1.6 sagged the common mode by 70 mV and broke the swing rows
+   * - Folding sinks 4.7 to 5.9 times wider than the gm/ID sizing, at a
+       gm/ID near 17
+     - Flicker noise: the sinks are the largest noise source after the pair.
+       At the sizing's gm/ID of 10 their Vdsat would leave Vds/Vdsat of 1.15
+       at their 0.2 V
+   * - Input pair at W/L 800 in weak inversion
+     - The pfet_01v8_lvt pair must leave the tail 0.2 V at ss_cold and 1.62 V
+       with the inputs at 0.8 V
+   * - Tail, loads and cascodes 1.5 to 4.3 times wider
+     - Vdsat near 0.1 V keeps every device at Vds/Vdsat of 1.5 or more with
+       the outputs at 0.45 and 1.15 V from a 1.62 V supply
+   * - Load of the 0.18 um example (1 pF) becomes 2.6 pF
+     - The SAR's 2 pF sampling capacitor and the feedback network; the GBW
+       falls from 150 MHz to 31 to 45 MHz, which settles the step in 337 ns
+       or less
+
+11. Plots
+=========
+
+doc/plots.py (`make plots`) makes the plots below from `signoff sim` runs at tt
+with the extracted core; its banner names the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Content
+   * - doc/step.png
+     - Differential output over the main step with the 0.1% band, and both
+       outputs against the swing limits
+   * - doc/open_loop.png
+     - Open-loop gain and phase, 1 Hz to 1 GHz
+   * - doc/noise.png
+     - Input-referred noise density, 10 Hz to 100 kHz
+   * - doc/psrr.png
+     - Supply rejection referred to the input, 1 kHz to 100 MHz
+   * - doc/fc_ota_layout.png, doc/cmfb_layout.png
+     - The drawn blocks
+
+12. Verification
+================
+
+The whole sign-off (signoff/doofold.toml, signoff/fc_ota.toml,
+signoff/cmfb.toml) runs in CI on every landing, with the planted faults
+feedback_polarity (feedback capacitors from the same-side output, caught by the
+typical gain row), bias_unit_width (bias unit source at three times its width,
+caught by the model's own settling row) and pair_gate_swap (two input-pair
+fingers on the other gate, caught by LVS of fc_ota). `make crossings` ran op and
+step at six crossings of supply, temperature and passives, and every row held
+(design notes, section 3). Noise comes from .noise alone, because ngspice's
+devices are silent in transient.
