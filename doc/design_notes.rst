@@ -136,22 +136,213 @@ of the error band was searched over the whole run and found the first step.
 The search now starts at the main edge, and the frozen driver gives no
 settling time.
 
+1.15 Reset switch leak multiplied the offset
+--------------------------------------------
+
+The offset stretch row read -45 mV at 3 sigma at tt. The pfet that reset each
+summing node had its n-well on vcmref, and that junction's conductance, about
+1 pS in ngspice, was comparable with the 1 Tohm pseudo-resistor, so the DC gain
+from an OTA input offset to the output was near 11. Each reset path now lies
+across its feedback capacitor like the pseudo-resistor, as two back-to-back
+switch pairs with wells on their own sources around 0.44 Mohm of poly, so no
+junction runs from a summing node to a fixed potential. dc_gain reads 0.9992 to
+0.9997 over the corners and the offset row 3.7 mV at 3 sigma.
+
+1.16 Swing under supply ripple
+------------------------------
+
+With 5 mV at 100 kHz and 5 mV at 1 MHz on the supply, step missed swing_low at
+tt by 0.24 mV. The output common mode followed the supply at 1 MHz at -13.4 dB.
+Supply ripple moves vbp against vdd by 9 mV a volt through the tail's gate to
+drain capacitance, and the PMOS sources' current change was no longer cancelled
+by the sinks, because vbn, loaded by 35 pF of sink gates from a 10 uA diode, lags
+at 1 MHz. A 1 pF MIM from vbp to vdd changed nothing, since the PMOS gates
+already put about 19 pF there. The vbn branch now carries 80 uA, which gives
+-23 dB at tt (psrr bench, psrr_cm_1mhz_db).
+
+1.17 Gain row against swing rows
+--------------------------------
+
+A ratio of 4 left the swing rows under 1 mV once the ripple was added. Each
+feedback unit is now 15.70 um square against 15.66 um for an input unit, a
+ratio of 3.980. With the gain at the extremes raised (1.22), the gain reads
+3.963 to 3.967 V/V over the corners.
+
+1.18 Offset gain read from two operating points
+-----------------------------------------------
+
+The first dc_gain bench took the difference of two operating points 1 mV apart.
+At ff_hot it read 0.974 with reltol 1e-4 and 0.991 or 1.013 with tighter
+tolerances, which needed ngspice's transient fallback. The bench now takes the
+DC transfer function at the operating point (.tf), which reads 0.9996 there.
+
+1.19 Common-mode offset of 2.5 mV sigma
+---------------------------------------
+
+op with 30 mismatch samples at tt gave an output common mode of 2.47 mV sigma
+against the own row's 1 mV. A sensitivity run (1 mV of threshold on each device
+in turn, times its threshold spread over the samples) named the lift sources,
+the replica follower, the trim pair and the trim mirror. Their areas were raised
+about fourfold, the replica was built of two follower units and four lift
+units, and the trim pair grew to 160/16. The large trim pair on sc first cut the
+common-mode margin to 39 degrees; it now reads sc through 0.5 Mohm, which gave
+71 degrees. Widening the trim mirror pulled the integrator's rest level down and
+left the steering device at Vds/Vdsat 1.41 at ff_hot, so the mirror kept its
+shape. The common mode now spans 0.7977 to 0.8023 V at 3 sigma on the schematic.
+
+1.20 Reset pulse counted as ready
+---------------------------------
+
+The first reset bench found no rising edge of its ready flag after rst fell,
+because the outputs and summing nodes already sat at rest while the reset paths
+still held them. The ready flag of startup_slow and reset now also requires pup
+low, since the driver has no signal gain while its reset paths conduct.
+
+1.21 Fold ratio on an extracted OTA
+-----------------------------------
+
+The op bench read the fold ratio from the tail and sink devices by name, which
+an extracted netlist numbers afresh. The audit script now sums the input pair
+(the OTA's only pfet_01v8_lvt devices) and the folding sinks (its nfets of 2 um
+or longer) from the device table, both sides together.
+
+1.22 Gain at the step's extremes
+--------------------------------
+
+ol_gain gave 51.4 dB at ss_hot and 52.0 dB at ff_hot with the outputs held at
+0.45 and 1.15 V, against 63 dB aimed for. At 0.45 V out the NMOS cascode kept
+0.12 V for 0.11 V of Vdsat, because vbnc put the folding node at 0.33 V. The
+vbnc diode is now 3/4 rather than 1.85/4, which rests the sinks near 0.25 V and
+gives 61.4 to 64.7 dB over the corners, with the least Vds/Vdsat still 1.63
+(op, ff_hot, schematic).
+
+1.23 Start-up after the trim pair grew
+--------------------------------------
+
+With the trim pair at 160/16, startup missed at three corners (1026 us at
+ss_cold): the summing nodes sat 55 mV under the output common mode. The larger
+gate behind the 0.5 Mohm filter slowed the trim loop so much that the common
+mode was still at 0.745 V when the power-up pulse ended at 22 us, and the
+summing nodes kept that level. The trim pair went back to 80/16, which gives
+12.3 us at tt; the common-mode offset stayed at 0.76 mV sigma.
+
+1.24 Steering device after the layout's finger counts
+-----------------------------------------------------
+
+Once the drawn finger counts went into the schematic, op at ff_hot gave
+Vds/Vdsat 1.43 on the steering device xmja, which carries 10 uA in 20/1 with
+0.19 V of Vdsat. It is now 40/1, which gives 1.63.
+
+1.25 Lift resistors drawn in segments
+-------------------------------------
+
+The first drawn cmfb made each poly resistor of contacted segments, which
+extracted 18% above the schematic (155 against 131 kohm for a lift resistor),
+because every segment adds two heads. Each resistor is now one snake body of
+res_high_po_0p35, and the schematic gives the extracted length, so both read
+125.0, 200.1 and 500.1 kohm at tt.
+
+1.26 Common-mode drift from layout coupling
+-------------------------------------------
+
+With the extracted cmfb, step left the output common mode 2 to 3 mV low for
+about 1.5 us after the main edge (0.7973 V at ff_cold) and swing_low kept only
+0.25 mV, where the schematic settled within 0.4 mV. An operating point with the
+outputs held at 0.45 and 1.15 V gave the same common mode on both netlists, so
+the sensing was symmetric. The extraction showed 5.5 fF from one output to the
+trim integrator node vi and 5.5 fF from the other to the trim pair's filtered
+gate sf, against 0.3 fF and 0.2 fF from the opposite outputs, so each step
+coupled about a millivolt into the slow path. The metal2 trunks were reordered
+with a vss shield between the trim nets and the swinging ones, which leaves
+under 0.15 fF from any output-side net to vi, sf, dm or it, equal on both sides
+within 0.01 fF. swing_low now keeps 2.3 mV (step, ff_cold, extracted).
+
+1.27 Two-pole model settled early
+---------------------------------
+
+The first model, a DC gain with two poles fitted to ol_gain, settled in 231 ns
+at ss_hot against 337 ns for the transistors (31% apart). The transistor step
+kept a tail of a few millivolts decaying with about 90 ns, and its open-loop
+response rose 2.5% over the two-pole line between 0.5 and 5 MHz: a doublet
+near 2 MHz, from the common-mode sense network's lift resistors and follower
+gates on the outputs. The fit now reads the doublet from that rise and the
+model carries it, which brings every corner within 7.1% (model bench).
+
+1.28 Swing knee that could not compress the gain
+------------------------------------------------
+
+A logistic knee between the pinned output levels could not lower the gain at
+0.45 and 1.15 V out to the transistors' 62.3 dB against 67.0 dB at rest, because
+the knee that bends it that far also bends the gain at rest. The model's first
+stage now has a load that grows with the square of its output, fitted from the
+gain at the extremes, and the knee stays narrow at the pinned levels. THD on the
+model went from -110 to -76 dBc at ss_hot.
+
+1.29 Open-loop step that crawled
+--------------------------------
+
+The first slew fit stepped the OTA's inputs in the ol_gain arrangement. With
+the feedback network's summing nodes floating there, its pseudo-resistors
+conducted once the outputs left their range, and ngspice took three to fourteen
+minutes a corner; at the planted bias fault it had not finished after fifteen.
+The slew rate now comes from the driver's own step after the input edge's
+kick, and the swing limits from two operating points with the outputs pinned,
+which brings the model bench to about a minute a corner.
+
 2. Open problems
 ================
 
-2.1 Output offset
------------------
+None are open: every row of the specification, the drawn blocks, the model,
+the sizing script and the datasheet are built, and their figures are in the
+README and the datasheet.
 
-The offset stretch row gives 45 mV at 3 sigma at tt. The junction of each
-summing-node switch to its well on vcmref conducts about 1 pS in ngspice,
-comparable with the pseudo-resistor stack, so the DC loop no longer has unity
-gain and multiplies the OTA offset. The row gates nothing and is recorded
-here.
+3. Crossings
+============
 
-2.2 Swing margin
-----------------
+`make crossings` ran the op and step benches once at six crossings of the
+specification's ranges, with fc_ota and cmfb extracted and the supply ripple on
+the step. Each row below is the worst of the op and step rows there; every
+row held, and no case needed a mend.
 
-The swing rows pass by 0.6 to 0.8 mV at ff_cold. The outputs are meant to
-reach exactly 0.45 and 1.15 V, so only the closed-loop gain error of about
-0.35% keeps them inside, and any common-mode error at the extremes or any
-overshoot takes that margin away.
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (V/V)
+     - Settling (ns)
+     - Lowest output (V)
+     - Highest output (V)
+   * - ff, 85 C, 1.62 V
+     - 3.9634
+     - 273
+     - 0.4525
+     - 1.1473
+   * - ss, -20 C, 1.98 V
+     - 3.9676
+     - 267
+     - 0.4525
+     - 1.1481
+   * - ss, -20 C, 1.62 V, low passives
+     - 3.9659
+     - 231
+     - 0.4521
+     - 1.1477
+   * - ss, 85 C, 1.62 V, low passives
+     - 3.9647
+     - 256
+     - 0.4524
+     - 1.1474
+   * - ff, -20 C, 1.98 V, high passives
+     - 3.9666
+     - 282
+     - 0.4523
+     - 1.1477
+   * - ff, 85 C, 1.98 V, high passives
+     - 3.9653
+     - 312
+     - 0.4524
+     - 1.1473
+
+Over the six crossings the least Vds/Vdsat was 1.67 (ff, 85 C, 1.98 V, high
+passives), the fold ratio 1.934 to 1.947, the output common mode at rest 0.7998
+to 0.8002 V and the summing nodes within 0.08 mV of it.

@@ -10,8 +10,11 @@ had no part in it and were given only the specification and the plan. They
 worked concrete cases through it by hand and recomputed its budgets; threshold
 claims were checked with single-device operating points of the kit's models.
 A second reading of the plan and the specification, with no simulation, added
-three cases. The plan was fixed after the first review. The results below come
-from the whole sign-off run on the schematic netlists at the five corners.
+three cases. The plan was fixed after the first review. The first cut was then
+read again as a designer would and run outside CI (section 4), and revision 3
+of the plan had its own review (section 5). The results below come from the
+last whole sign-off run at the five corners, with fc_ota and cmfb extracted
+from their layouts and bias_gen and feedback from their schematics.
 
 2. Findings of the first review
 ===============================
@@ -35,14 +38,14 @@ the test or run that covers it, with the result where one exists.
      - serious
      - One net table: inp charges sump, sump feeds the OTA's vin, Cf closes
        from outn
-     - step.gain_vv is signed; rows function_tt and function met (3.980 V/V
+     - step.gain_vv is signed; rows function_tt and function met (3.964 V/V
        worst, ff_hot). The planted fault feedback_polarity is caught.
    * - 2
      - Tail headroom at ss_cold
      - A pfet_01v8_lvt pair at W/L 200 leaves the tail 0.05 to 0.14 V
      - serious
      - Input pair 400/0.5 in weak inversion, well on source
-     - op at every corner: least Vds/Vdsat 1.61 (ff_hot)
+     - op at every corner: least Vds/Vdsat 1.67 (ff_hot)
    * - 3
      - PMOS cascode gate near ground
      - vbpc near 0.1 V at ss_cold
@@ -55,9 +58,9 @@ the test or run that covers it, with the result where one exists.
      - PMOS cascode keeps 0.15 V at 1.15 V out
      - serious
      - Load and sink near 0.25 V, cascodes near 0.25 V at the extremes
-     - ol_gain.gain_swing_db: 63.5 dB at ss_cold, 51.3 dB at ss_hot and
-       52.1 dB at ff_hot, under the 57 dB aim at the hot corners; the
-       function and swing rows are met at every corner
+     - ol_gain.gain_swing_db: 62.2 dB (ss_hot) to 65.2 dB (ss_cold) after
+       the vbnc diode was widened (design notes, 1.22); the function and swing
+       rows are met at every corner
    * - 5
      - Sense followers cut off near 0.45 V
      - nfet_01v8_lvt drops 0.40 to 0.55 V; the settled common mode errs
@@ -65,28 +68,27 @@ the test or run that covers it, with the result where one exists.
      - Each follower gate is lifted 0.22 V above its output by a current
        through a res_high_po resistor bypassed by a MIM, and the replica
        the same way
-     - step.vocm_end_v 0.7996 to 0.8005 V over the corners; swing_low met,
-       0.4508 V worst at ff_cold
+     - step.vocm_end_v 0.7993 to 0.8000 V over the corners; swing_low met,
+       0.4523 V worst at ff_cold
    * - 6
      - Common-mode sag from unequal slew
      - Ratio 1.6 gives +30 and -50 uA
      - serious
      - Ratio near 1.9, common-mode loop as fast as the differential one
-     - Ratio 1.93 to 1.94 (47.5 uA loads); the common-mode crossover stays
-       at 2.0 MHz against 7.6 MHz differential at tt. step.vocm_min_v
-       0.787 V worst (ff_cold); swing_high met, 1.1498 V worst at ff_cold
+     - Ratio 1.934 to 1.947 (47.5 uA loads). step.vocm_min_v 0.7865 V
+       worst (ff_cold); swing_high met, 1.1488 V worst at ss_hot
    * - 7
      - Edge feed-through through Cf
      - The 1 ns edge kicks each output about 23 mV the wrong way
      - serious
      - 0.34 pF feed-forward MIM from each input to its own output
-     - Built; swing rows met at every corner, with under 1 mV of margin
+     - Built; swing rows met at every corner with 1.2 mV or more
    * - 8
      - Loop benches on hidden nets
      - Probes need sump, sumn and vcmc
      - serious
      - stb_dm, stb_cm and ol_gain build the driver from its blocks
-     - Run at every corner: pm_dm 86.6 deg, pm_cm 61.6 deg worst
+     - Run at every corner: pm_dm 84.8 deg, pm_cm 62.9 deg worst
    * - 9
      - Vds/Vdsat over idle devices
      - Pseudo-resistors and switches rest at Vds near 0
@@ -99,26 +101,27 @@ the test or run that covers it, with the result where one exists.
      - Large controlled sinks put a slow pole on vcmc
      - serious
      - Controlled share of 10 uA at L 4 driven by a 30 uA diode
-     - stb_cm and noise at every corner: 61.6 deg, 12.9 uVrms worst
+     - stb_cm and noise at every corner: 62.9 deg, 13.0 uVrms worst
    * - 11
      - Noise budget incomplete
      - Sink thermal noise left out
      - minor
      - Budget revised; fixed sinks of 3150 um2 at L 6
-     - noise at every corner: 12.9 uVrms at ff_hot
+     - noise at every corner: 13.0 uVrms at ff_hot
    * - 12
      - Start-up leaves the summing nodes low
      - Summing nodes relax over seconds
      - serious
      - Reset switches on a power-up pulse from bias_gen
-     - startup at every corner: 6.43 us worst, summing nodes included
+     - startup at every corner: 15.4 us worst, summing nodes included
    * - 13
      - Pseudo-resistor current too high for THD
      - 5 pA at 0.35 V
      - minor
      - Five back-to-back pfet_01v8_hvt pairs, 0.26 pA at ff_hot
      - Runs of the stack alone at every corner: 0.26 pA at 0.35 V at ff_hot;
-       the THD row waits for the model
+       the reset paths add 0.09 pA. THD stretch row on the model: -75.9 dBc
+       worst (model bench, ss_hot), met
    * - 14
      - Settling below the simulator's tolerance
      - Default reltol 1e-3
@@ -136,13 +139,14 @@ the test or run that covers it, with the result where one exists.
      - -20 dB times -40 dB is 72 dB
      - minor
      - Text corrected, 60 dB aim kept
-     - psrr over 30 samples at every corner: 79.7 dB worst, ss_cold
+     - psrr over 30 samples at every corner: 60.6 dB worst, ff_cold
    * - 17
      - CI time
      - 180 mismatch runs
      - minor
      - Estimate corrected
-     - The whole sign-off run takes about 30 s on 8 cores here
+     - .ci/run from a clean clone, with the three sign-offs and their planted
+       faults, took 7 min 5 s on 8 cores here
 
 One claim was not taken: the offset row runs its 30 samples at the typical
 corner only, since a row with samples and no corners runs there.
@@ -169,20 +173,163 @@ The table gives the three cases, each with what was done.
      - The reset joins each summing node to its own opposite output through
        two series switches, whose middle node returns to vcmref afterwards.
        The switches are weak, so the reset loop stays stable.
-     - Own row startup_mismatch, 5 samples at tt: 6.28 us worst
+     - Superseded by finding 25: the reset path now joins each summing node
+       to its output through 0.44 Mohm. Own row startup_mismatch, 5 samples
+       at tt: 13.8 us worst
    * - 2
      - Late input common mode
      - Inputs rising 50 us after VDD lift the summing nodes to 1.33 V and
        cut the pair off for seconds
      - serious
-     - Not built: a reset input that also asserts pup changes the top-level
-       ports and needs its own review. The required order is stated in the
-       README.
-     - Pending item reset-input
+     - The rst input of revision 3 (finding 22), with the order of release
+       in the README's port table
+     - Own row reset at every corner: 13.4 us worst, ss_cold
    * - 3
      - Clamp junction shifts the summing nodes
      - An NMOS clamp junction draws more than the pseudo-resistor passes
      - serious
      - The switch on each summing node is a pfet_01v8_lvt with its n-well
-       on vcmref, so its junction sees no voltage
-     - Own row vsum, op at every corner: 0.40 mV worst, ff_hot
+       on vcmref, so its junction sees no voltage. Superseded by finding 24,
+       which showed that junction's conductance magnifying the offset
+     - Own row vsum, op at every corner: 0.25 mV worst, tt
+
+4. Review of the first cut
+==========================
+
+The first cut met every binding row but the model's on the schematic. It was
+then read as a designer would and run outside CI. The table gives what failed,
+the fix, and the test or run that covers it, with its result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 30 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 18
+     - Swing rows fail under ordinary mismatch
+     - Step at tt with 10 mismatch samples left 0.45 to 1.15 V in every
+       sample; common-mode offset 2.8 mV sigma
+     - serious
+     - Swing rows held at the nominal devices, as the locked rows run
+       them. Larger lift sources, followers and trim pair and a replica
+       of two follower and four lift units bring the common-mode offset
+       from 2.47 to 0.88 mV sigma (design notes, 1.19)
+     - Own row vocm_mismatch, op over 30 samples at tt: 0.7976 to 0.8029
+       V at 3 sigma, met. make mismatch: the outputs span 0.4492 to
+       1.1501 V over 30 samples at tt, in the datasheet, section 6
+   * - 19
+     - The step bench carries no supply ripple
+     - Common-mode gain from the supply of -11 to -14 dB at 1 MHz moved
+       each output 2 to 3 mV
+     - serious
+     - 5 mV at 100 kHz and 5 mV at 1 MHz on the supply source throughout
+       the step. The vbn branch carries 80 uA, so the sinks track the
+       PMOS sources at 1 MHz (design notes, 1.16)
+     - Step rows met at every corner with the ripple; psrr_cm_1mhz_db
+       20.0 dB (ss_cold) to 24.8 dB (ff_cold)
+   * - 20
+     - Reset switch well on vcmref breaks the unity DC loop
+     - DC gain from an OTA offset to the output of 10.9 at tt; offset
+       stretch row -45 mV
+     - serious
+     - Each reset path lies across its feedback capacitor: back-to-back
+       pfet_01v8_lvt pairs with wells on their own sources around 0.44
+       Mohm of poly, so no junction runs from a summing node to a fixed
+       potential
+     - Own row offset_gain, dc_gain at every corner: 0.9992 to 0.9998.
+       Offset stretch row 3.58 mV at 3 sigma, met
+   * - 21
+     - Slow supply ramp ends the reset too early
+     - 1 ms ramp: pup fell at 0.87 to 1.13 V and the summing nodes stayed
+       0.14 to 0.21 V low
+     - serious
+     - rst input, last in the port list; bias_gen holds pup while rst is
+       high and about 10 us after
+     - Own row startup_slow at every corner: 13.4 us worst, ss_cold
+   * - 22
+     - Late input common mode cuts off the input pair
+     - Inputs arriving after the pulse lift the summing nodes by two
+       thirds of the move
+     - serious
+     - rst, and the order of release in the README's port table
+     - Own row reset at every corner: 13.4 us worst, ss_cold
+   * - 23
+     - Swing at a supply crossing
+     - ss, -20 C, 1.98 V: greatest output 1.150122 V
+     - serious
+     - The shared budget: ratio 3.980, gain at the extremes raised,
+       common mode under ripple cut
+     - make crossings with the drawn blocks: 1.1481 V at that crossing,
+       every row met at all six crossings (design notes, section 3)
+
+5. Review of revision 3
+=======================
+
+One reviewer who had no part in revision 3 worked the reset scheme, the supply
+ramps and the budgets by hand, with single-device operating points of the reset
+switch at three corners. The table gives each finding with its fix and result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 30 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 24
+     - Every fixed body of the reset switch moves the summing node
+     - An nfet body on vss draws 0.81 pA from 0.8 V; a pfet well on vdd
+       feeds 0.8 to 1.2 pA
+     - serious
+     - No device of the reset path has a body on a fixed node; each
+       switch's well is on its own source, as in the pseudo-resistor
+       stack
+     - Own rows vsum (0.25 mV worst) and offset_gain (0.9992 worst) at
+       every corner
+   * - 25
+     - Reset loop phase margin
+     - A switch of 1.5 to 50 kohm left the reset loop 28 to 42 degrees
+     - serious
+     - 0.44 Mohm of res_high_po in each reset path, with the switches at
+       10 to 40 kohm
+     - Own row pm_reset, stb_dm with rst high at every corner: 81.2 deg
+       worst, ff_cold
+   * - 26
+     - A supply detector window that cannot exist
+     - 1.53 V needed at ss_cold against 1.61 V at the bottom of the
+       ripple
+     - serious
+     - No detector; the self-timed pulse serves fast ramps and rst serves
+       slow ones
+     - Rows startup (15.4 us) and startup_slow (13.4 us) at every corner;
+       the step rows carry the ripple
+   * - 27
+     - A gain set by the ratio alone leaves the gain row exposed
+     - A ratio of 3.983 with 60 dB of secant loop gain reads 3.959
+     - serious
+     - Ratio set to 3.980 from the measured loop gain; OTA gain at the
+       extremes raised to 62.2 dB or more
+     - Row function at every corner: 3.9639 worst (ff_hot), 3.9634 at the
+       ff, 85 C, 1.62 V crossing
+   * - 28
+     - The shared swing and gain budget did not close
+     - Both ripple terms and the spread over corners came to 4.25 mV
+       against 3.5 mV
+     - serious
+     - Spread over corners cut to 0.003 V/V, common mode from ripple cut
+       by 10 dB, layout coupling into the trim path removed (design
+       notes, 1.26)
+     - Swing rows at every corner: 1.2 mV (high, ss_hot) and 2.3 mV (low,
+       ff_cold) left; at least 1.9 mV at every crossing
+
+One claim was not taken: a readiness detector built on a replica of the input
+pair would have to trip within the 80 mV between 1.53 V and 1.61 V at ss_cold,
+so the chip's own power-on reset drives rst instead.

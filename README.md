@@ -18,18 +18,22 @@ Each input charges the summing node that feeds the OTA's inverting side, and the
                                 vcmc ^      outp, outn
                                      |         v
             vcmref 0.8 V -------> [        cmfb        ]
- iref 10 uA --> [ bias_gen ] --> vbp vbpc vbnc vbn vbf pup --> feedback reset
+ iref 10 uA --> [ bias_gen ] --> vbp vbpc vbnc vbn vbf
+ rst ---------> [          ] --> pup --> reset paths in feedback
 ```
 
 The blocks are hand-written SPICE subcircuits, one a file, listed below.
 
 | Block | File | Contents |
 |---|---|---|
-| doofold | netlist/doofold.spice | Top level and the estimated wire loads (netlist/wire_loads.spice) |
-| fc_ota | netlist/fc_ota.spice | Tail, pfet_01v8_lvt input pair, folding sinks, NMOS and PMOS cascodes, PMOS loads |
-| cmfb | netlist/cmfb.spice | nfet_01v8_lvt sense followers, replica follower, error amplifier, integrating trim |
-| bias_gen | netlist/bias_gen.spice | Wide-swing cascode bias from the 10 uA reference, power-up pulse |
-| feedback | netlist/feedback.spice | MIM input, feedback and feed-forward capacitors, pseudo-resistors, reset switches |
+| doofold | netlist/doofold.spice | Top level and the estimated wire loads of the schematic-only blocks (netlist/wire_loads.spice) |
+| fc_ota | netlist/fc_ota.spice, layout/fc_ota.tcl | Tail, pfet_01v8_lvt input pair, folding sinks, NMOS and PMOS cascodes, PMOS loads; drawn |
+| cmfb | netlist/cmfb.spice, layout/cmfb.tcl | nfet_01v8_lvt sense followers, replica follower, error amplifier, integrating trim; drawn |
+| bias_gen | netlist/bias_gen.spice | Wide-swing cascode bias from the 10 uA reference, power-up pulse gated by rst |
+| feedback | netlist/feedback.spice | MIM input, feedback and feed-forward capacitors, pseudo-resistors, reset paths |
+| OTA model | model/doofold_ota.va, model/fit.py | Verilog-A model of fc_ota, cmfb and bias_gen, and the bench that fits it |
+
+fc_ota and cmfb are drawn by Magic Tcl scripts from the kit's device generators (`make layout` writes them under build/layout), and every row of the driver is simulated with their extracted netlists. bias_gen and feedback stay schematic.
 
 The top level has the ports below, in this order.
 
@@ -41,43 +45,63 @@ The top level has the ports below, in this order.
 | outp, outn | output | To the SAR sampling capacitors, 2 pF each |
 | vcmref | input | 0.8 V common-mode reference, high impedance |
 | iref | input | 10 uA reference current into the driver |
+| rst | input | Reset, active high, 1.8 V CMOS from the chip's logic |
 
-The supply, the reference and the input common mode must be present before the power-up pulse ends, about 10 us after VDD reaches 90%. An input common mode that arrives later leaves the input pair cut off until the pseudo-resistors discharge the summing nodes, which takes seconds.
+While rst is high, and for about 10 us after it falls, each summing node is joined to the output it feeds back from through about 0.5 Mohm, so the OTA sits in unity DC feedback and each feedback capacitor is emptied. The same pulse follows power-up by itself when the supply rises within about 10 us. The user releases the driver in this order:
+
+1. Hold rst high while VDD ramps, until VDD, iref, vcmref and the input common mode have settled.
+2. Hold the stage ahead idle and release rst; the driver is ready about 12 us later.
+3. Assert rst again for at least 10 us whenever the input common mode has moved. A common-mode move without a reset shifts the summing nodes by two thirds of it and can cut the input pair off for seconds.
+
+The reset stores the differential input present when the pulse ends as the output's zero, as in any AC-coupled stage.
 
 ## 2. Results
 
-The table gives the worst figure over the five corners (typical; slow at 1.62 V, -20 and 85 C; fast at 1.98 V, -20 and 85 C) of the last whole `signoff run signoff/doofold.toml`. Every figure comes from the schematic netlist with junction areas and estimated wire loads; nothing is extracted yet, and no figure comes from a model.
+The table gives the worst figure over the five corners (typical; slow at 1.62 V, -20 and 85 C; fast at 1.98 V, -20 and 85 C) of the last whole `signoff run signoff/doofold.toml`. In every run fc_ota and cmfb are their extracted layouts (capacitance only) and bias_gen and feedback their schematics with junction areas and estimated wire loads between the blocks. The model rows come from the model bench, which fits model/doofold_ota.va to those runs at each corner. The step bench carries 5 mV at 100 kHz and 5 mV at 1 MHz on the supply throughout.
 
 | Row | Limit | Worst figure | Bench and corner | Status |
 |---|---|---|---|---|
-| Closed-loop gain, typical | 3.96 to 4.04 V/V | 3.986 V/V | step, tt | met |
-| Closed-loop gain | 3.96 to 4.04 V/V | 3.980 V/V | step, ff_hot | met |
-| Open-loop DC gain | at least 60 dB | 65.9 dB | ol_gain, ff_hot | met |
-| Settling to 0.1% | at most 500 ns | 203 ns | step, ss_hot | met |
-| Lowest output during the step | at least 0.45 V | 0.4508 V | step, ff_cold | met |
-| Highest output during the step | at most 1.15 V | 1.1498 V | step, ff_cold | met |
-| Differential phase margin | at least 60 deg | 86.6 deg | stb_dm, ff_cold | met |
-| Common-mode phase margin | at least 45 deg | 61.6 deg | stb_cm, ff_cold | met |
-| VDD rejection at 100 kHz | at least 46 dB | 79.7 dB | psrr, ss_cold, 30 mismatch samples a corner | met |
-| Input-referred noise, 10 Hz to 100 kHz | at most 15 uVrms | 12.9 uVrms | noise, ff_hot | met |
-| Power | at most 1.2 mW | 0.632 mW | power, tt | met |
-| Least Vds/Vdsat | at least 1.5 | 1.61 | op, ff_hot | met |
-| Fold ratio | 1.5 to 2.0 | 1.928 to 1.941 | op, ff_cold and ss_cold | met |
-| Output common mode at rest | 0.79 to 0.81 V | 0.8005 V | op, ff_hot | met |
-| Start-up | at most 50 us | 6.43 us | startup, ss_hot | met |
-| Model settling against transistors | at most 15% | not measured | model bench not written | pending |
-| Output offset, 3 sigma (stretch) | within 10 mV | -45.1 mV | offset, tt, 30 samples | missed, gates nothing |
-| THD on the model (stretch) | at most -70 dBc | not measured | model bench not written | gates nothing |
-| Summing node against output common mode (own row) | at most 50 mV | 0.40 mV | op, ff_hot | met |
-| Start-up with mismatch (own row) | at most 50 us | 6.28 us | startup, tt, 5 samples | met |
+| Closed-loop gain, typical | 3.96 to 4.04 V/V | 3.966 V/V | step, tt | met |
+| Closed-loop gain | 3.96 to 4.04 V/V | 3.964 V/V | step, ff_hot | met |
+| Open-loop DC gain | at least 60 dB | 66.3 dB | ol_gain, ff_hot | met |
+| Settling to 0.1% | at most 500 ns | 337 ns | step, ss_hot | met |
+| Lowest output during the step | at least 0.45 V | 0.4523 V | step, ff_cold | met |
+| Highest output during the step | at most 1.15 V | 1.1488 V | step, ss_hot | met |
+| Differential phase margin | at least 60 deg | 84.8 deg | stb_dm, ff_cold | met |
+| Common-mode phase margin | at least 45 deg | 62.9 deg | stb_cm, ff_cold | met |
+| VDD rejection at 100 kHz | at least 46 dB | 60.6 dB | psrr, ff_cold, 30 mismatch samples a corner | met |
+| Input-referred noise, 10 Hz to 100 kHz | at most 15 uVrms | 13.0 uVrms | noise, ff_hot | met |
+| Power | at most 1.2 mW | 0.814 mW | power, tt | met |
+| Least Vds/Vdsat | at least 1.5 | 1.67 | op, ff_hot | met |
+| Fold ratio | 1.5 to 2.0 | 1.934 to 1.947 | op, ff_cold and ss_cold | met |
+| Output common mode at rest | 0.79 to 0.81 V | 0.8001 V | op, ff_hot | met |
+| Start-up | at most 50 us | 15.4 us | startup, ss_cold | met |
+| Model settling against transistors | at most 15% | 7.1% | model, ss_hot, model against transistors | met |
+| Output offset, 3 sigma (stretch) | within 10 mV | 3.58 mV | offset, tt, 30 samples | met, gates nothing |
+| THD on the model (stretch) | at most -70 dBc | -75.9 dBc | model, ss_hot, model | met, gates nothing |
+| Summing node against output common mode (own row) | at most 50 mV | 0.25 mV | op, tt | met |
+| Start-up with mismatch (own row) | at most 50 us | 13.8 us | startup, tt, 5 samples | met |
+| Offset gain (own row) | 0.9 to 1.1 V/V | 0.9992 V/V | dc_gain, ss_cold | met |
+| Phase margin in reset (own row) | at least 45 deg | 81.2 deg | stb_dm with rst high, ff_cold | met |
+| Ready after a 1 ms supply ramp (own row) | at most 50 us | 13.4 us | startup_slow, ss_cold | met |
+| Ready after a late input common mode (own row) | at most 50 us | 13.4 us | reset, ss_cold | met |
+| Output common mode, 3 sigma (own row) | 0.797 to 0.803 V | 0.7976 to 0.8029 V | op, tt, 30 samples | met |
+| Settling of the model (own row) | at most 500 ns | 313 ns | model, ss_hot, model | met |
 
-The swing rows have under 1 mV of margin: the outputs are meant to reach exactly 0.45 and 1.15 V, and only the gain error of about 0.35% keeps them inside. The offset stretch row misses because ngspice's 1 pS gmin across the reset switch's junction sets a DC loop gain above one (design notes, section 2.1).
+The drawn blocks have their own configurations, and both reach SIGNOFF PASS with zero DRC errors and an LVS match. The next table gives their rows and areas from the last runs of `signoff run signoff/fc_ota.toml` and `signoff run signoff/cmfb.toml`.
 
-The open items, with their reasons, are in signoff/pending, which CI prints.
+| Block | Row | Limit | Worst figure (extracted) | Area |
+|---|---|---|---|---|
+| fc_ota | Open-loop DC gain, fc_ota_gain bench | at least 60 dB | 66.3 dB, ff_hot | 20633 um2 |
+| cmfb | Common-mode phase margin, stb_cm bench | at least 45 deg | 63.1 deg, ff_cold | 87549 um2 |
+
+The swing rows keep 1.2 mV (high) and 2.3 mV (low) and the gain row 0.004 V/V. The output common mode at 1 MHz sits 20.0 dB (ss_cold) to 24.8 dB (ff_cold) under the supply ripple (psrr bench, psrr_cm_1mhz_db). The OTA's gain with the outputs held at 0.45 and 1.15 V is 62.2 dB at ss_hot and 65.2 dB at ss_cold (ol_gain, gain_swing_db). `make crossings` ran op and step at six crossings of supply, temperature and passives with the drawn blocks, and every row held there (doc/design_notes.rst, section 3).
+
+signoff/pending, which CI prints, holds no open row: every row of the specification is met and every part is built, so the last run of each configuration ends in SIGNOFF PASS. doc/datasheet.rst gives every figure with its source, the model's fitted parameters at each corner, the swing under mismatch, the area and the sizing.
 
 ## 3. Use
 
-The project needs ngspice 45, the sky130A kit under $PDK_ROOT, Python 3.11 with pytest from PyPI (`make build` installs it in build/venv) and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification over the corners and mismatch; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, OpenVAF, Magic, Netgen and KLayout, the sky130A kit under $PDK_ROOT, Python 3.11 with pytest, NumPy and matplotlib from PyPI (`make build` installs them in build/venv) and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification over the corners and mismatch; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The main job, the 0.35 V step through the whole driver at the typical corner:
 
@@ -87,8 +111,8 @@ The tests:
 
     make test
 
-`make signoff` runs the whole sign-off of every configuration in signoff/, and `.ci/run` builds, signs off and tests from a clean clone.
+`make layout` draws fc_ota and cmfb under build/layout, `make model` compiles the OTA model to build/model, and `make signoff` builds both if needed and runs the whole sign-off of every configuration in signoff/. Outside CI, `make crossings` runs op and step at the range crossings, `make mismatch` runs the step over 30 mismatch samples, `make sizing` writes doc/sizing_report.txt and `make plots` the datasheet's plots. `.ci/run` builds, signs off and tests from a clean clone.
 
 ## 4. Documents
 
-doc/design_review.rst holds the review of the plan and the tests that cover each finding. doc/design_notes.rst keeps each design failure met so far with its cause and fix.
+doc/datasheet.rst is the driver's datasheet. doc/design_review.rst holds the reviews of the plan and the tests or runs that cover each finding. doc/design_notes.rst keeps each design failure met so far with its cause and fix, and the results of the crossing runs. doc/fc_ota_layout.png and doc/cmfb_layout.png show the drawn blocks; layout/picture.py makes them from the GDS under build/layout.
