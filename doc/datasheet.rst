@@ -185,11 +185,11 @@ run, fitted at each corner to that corner's extracted-core runs.
      - step, ss_hot, extracted core
    * - Lowest output during the step
      - at least 0.45 V
-     - 0.4523 V
+     - 0.4524 V
      - step, ff_cold, extracted core
    * - Highest output during the step
      - at most 1.15 V
-     - 1.1488 V
+     - 1.1490 V
      - step, ss_hot, extracted core
    * - Differential loop phase margin
      - at least 60 deg
@@ -197,7 +197,7 @@ run, fitted at each corner to that corner's extracted-core runs.
      - stb_dm, ff_cold, extracted core
    * - Common-mode loop phase margin
      - at least 45 deg
-     - 62.9 deg
+     - 63.2 deg
      - stb_cm, ff_cold, extracted core
    * - VDD rejection at 100 kHz, input-referred
      - at least 46 dB
@@ -209,7 +209,7 @@ run, fitted at each corner to that corner's extracted-core runs.
      - noise (.noise), ff_hot, extracted core
    * - Power at typical and 1.8 V
      - at most 1.2 mW
-     - 0.814 mW
+     - 0.887 mW
      - power (transient), tt, extracted core
    * - Least Vds/Vdsat at rest
      - at least 1.5
@@ -225,11 +225,11 @@ run, fitted at each corner to that corner's extracted-core runs.
      - op, ff_hot, extracted core
    * - Start-up from a 10 us supply ramp
      - at most 50 us
-     - 15.4 us
+     - 15.5 us
      - startup, ss_cold, extracted core
    * - Model settling against the transistors
      - at most 15%
-     - 7.1%
+     - 6.7%
      - model bench, ss_hot, model against extracted core
    * - Output offset, 3 sigma (stretch)
      - within 10 mV
@@ -237,7 +237,7 @@ run, fitted at each corner to that corner's extracted-core runs.
      - offset, tt, 30 mismatch samples, extracted core
    * - THD at 1.4 Vpp and 1 kHz (stretch)
      - at most -70 dBc
-     - -75.9 dBc
+     - -76.0 dBc
      - model bench, ss_hot, model
 
 The design adds its own rows, which the next table gives from the same run.
@@ -251,11 +251,11 @@ The design adds its own rows, which the next table gives from the same run.
      - Source and run
    * - Summing node against output common mode at rest
      - at most 50 mV
-     - 0.25 mV
+     - 0.17 mV
      - op, tt, extracted core
    * - Start-up with mismatch
      - at most 50 us
-     - 13.8 us
+     - 13.9 us
      - startup, tt, 5 samples, extracted core
    * - Differential output per volt of OTA input offset
      - 0.9 to 1.1 V/V
@@ -279,11 +279,12 @@ The design adds its own rows, which the next table gives from the same run.
      - op, tt, 30 samples, extracted core
    * - Settling of the model
      - at most 500 ns
-     - 313 ns
+     - 314 ns
      - model bench, ss_hot, model
 
 Beside the rows, the psrr bench prints the output common mode against the
-supply at 1 MHz: 20.0 dB (ss_cold) to 24.8 dB (ff_cold) of rejection. The OTA
+supply at 1 MHz: 20.5 dB (ss_cold) to 26.4 dB (ff_cold) of rejection over the
+30 mismatch samples of each corner. The OTA
 keeps 62.2 dB (ss_hot) to 65.2 dB (ss_cold) of gain with its outputs held at
 0.45 and 1.15 V (ol_gain, gain_swing_db).
 
@@ -303,11 +304,11 @@ samples at tt (`make mismatch`, extracted core); these figures gate nothing.
      - Samples outside
    * - Lowest output during the step
      - at least 0.45 V
-     - 0.4492 to 0.4559 V
-     - 2 of 60 outputs
+     - 0.4492 to 0.4558 V
+     - 1 of 60 outputs
    * - Highest output during the step
      - at most 1.15 V
-     - 1.1441 to 1.1501 V
+     - 1.1440 to 1.1501 V
      - 1 of 60 outputs
    * - Closed-loop gain
      - 3.96 to 4.04 V/V
@@ -323,7 +324,7 @@ the converter's input range must allow for.
 
 The untrimmed differential output offset is 3.58 mV at 3 sigma and the output
 common mode 0.7976 to 0.8029 V at 3 sigma (section 5). The DC gain from an OTA
-input offset to the output is 0.9992 to 0.9998 at every corner, because no
+input offset to the output is 0.9992 to 0.9997 at every corner, because no
 junction leaks a summing node to a fixed potential.
 
 7. Reset and start-up
@@ -345,7 +346,7 @@ feedback capacitor is emptied. The user releases the driver in this order:
    thirds of it and can cut the input pair off for seconds.
 
 A supply that rises within about 10 us needs no rst: the driver is ready 11.8
-to 15.4 us after VDD reaches 90% (startup, every corner). The reset stores the
+to 15.5 us after VDD reaches 90% (startup, every corner). The reset stores the
 differential input present when pup falls as the output's zero.
 
 8. Model
@@ -412,12 +413,12 @@ comparison, from the last sign-off run, are given below.
      - 3.68, 3.86
    * - Slew rate, differential (V/us)
      - 29.9
-     - 26.4
+     - 26.3
      - 25.9
      - 34.4
      - 33.2
    * - Swing limits (V)
-     - 0.092, 1.664
+     - 0.092, 1.663
      - 0.055, 1.578
      - 0.081, 1.589
      - 0.083, 1.661
@@ -435,11 +436,11 @@ comparison, from the last sign-off run, are given below.
      - 15.8, 11.0
      - 19.6, 7.7
    * - Common mode per volt of supply (dB)
-     - -23.3
-     - -19.7
-     - -21.1
-     - -24.8
-     - -23.1
+     - -24.7
+     - -20.6
+     - -22.3
+     - -26.3
+     - -24.5
    * - Settling, transistors (ns)
      - 266
      - 298
@@ -449,19 +450,19 @@ comparison, from the last sign-off run, are given below.
    * - Settling, model (ns)
      - 266
      - 281
-     - 313
+     - 314
      - 223
-     - 243
+     - 242
    * - Settling error (%)
      - 0.1
      - 5.7
-     - 7.1
+     - 6.7
      - 1.8
-     - 3.1
+     - 3.5
    * - THD, 1.4 Vpp at 1 kHz (dBc)
      - -84.1
      - -85.4
-     - -75.9
+     - -76.0
      - -87.4
      - -77.3
 
@@ -499,7 +500,7 @@ errors (KLayout and Magic decks) and an LVS match.
    * - cmfb
      - 87549
      - 6657
-     - Common-mode phase margin 63.1 deg, ff_cold (limit 45 deg)
+     - Common-mode phase margin 63.4 deg, ff_cold (limit 45 deg)
 
 The drawn blocks take 108200 um2. bias_gen and the feedback network are not
 drawn; their devices, capacitors and resistors cover 8100 um2 by their netlist

@@ -289,6 +289,21 @@ The slew rate now comes from the driver's own step after the input edge's
 kick, and the swing limits from two operating points with the outputs pinned,
 which brings the model bench to about a minute a corner.
 
+1.30 Common-mode rejection at 1 MHz under its budget
+----------------------------------------------------
+
+A reading of the finished design against the architecture's swing budget
+found the output common mode 19.96 dB under the supply ripple at 1 MHz at
+ss_cold (psrr bench, psrr_cm_1mhz_db, extracted core, no mismatch) and 19.66
+to 20.10 dB over its 30 mismatch samples, against the 20 dB that the budget
+counts on. The documents had rounded the figure to 20.0 dB. At ss_cold the
+sinks' bias node vbn, fed by 80 uA, still lagged the PMOS sources at 1 MHz.
+The vbn branch now carries 120 uA (twelve bias units), which gives 20.88 dB at
+ss_cold without mismatch and 20.5 to 26.4 dB over the 30 samples of every
+corner, for 73 uW more (power 0.887 mW at tt). In the whole sign-off run the
+swing rows moved by 0.2 mV at most: 1.1490 V high at ss_hot and 0.4524 V low at
+ff_cold.
+
 2. Open problems
 ================
 
@@ -301,7 +316,8 @@ README and the datasheet.
 
 `make crossings` ran the op and step benches once at six crossings of the
 specification's ranges, with fc_ota and cmfb extracted and the supply ripple on
-the step. Each row below is the worst of the op and step rows there; every
+the step. It was run again after the vbn branch grew to 120 uA (1.30), and the
+figures below are from that run. Each row below is the worst of the op and step rows there; every
 row held, and no case needed a mend.
 
 .. list-table::
@@ -345,4 +361,4 @@ row held, and no case needed a mend.
 
 Over the six crossings the least Vds/Vdsat was 1.67 (ff, 85 C, 1.98 V, high
 passives), the fold ratio 1.934 to 1.947, the output common mode at rest 0.7998
-to 0.8002 V and the summing nodes within 0.08 mV of it.
+to 0.8002 V and the summing nodes within 0.09 mV of it.

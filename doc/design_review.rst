@@ -12,9 +12,11 @@ claims were checked with single-device operating points of the kit's models.
 A second reading of the plan and the specification, with no simulation, added
 three cases. The plan was fixed after the first review. The first cut was then
 read again as a designer would and run outside CI (section 4), and revision 3
-of the plan had its own review (section 5). The results below come from the
-last whole sign-off run at the five corners, with fc_ota and cmfb extracted
-from their layouts and bias_gen and feedback from their schematics.
+of the plan had its own review (section 5). The finished design was read
+once more against the budgets and the last run's report (section 6). The
+results below come from the last whole sign-off run at the five corners, with
+fc_ota and cmfb extracted from their layouts and bias_gen and feedback from
+their schematics.
 
 2. Findings of the first review
 ===============================
@@ -69,26 +71,26 @@ the test or run that covers it, with the result where one exists.
        through a res_high_po resistor bypassed by a MIM, and the replica
        the same way
      - step.vocm_end_v 0.7993 to 0.8000 V over the corners; swing_low met,
-       0.4523 V worst at ff_cold
+       0.4524 V worst at ff_cold
    * - 6
      - Common-mode sag from unequal slew
      - Ratio 1.6 gives +30 and -50 uA
      - serious
      - Ratio near 1.9, common-mode loop as fast as the differential one
      - Ratio 1.934 to 1.947 (47.5 uA loads). step.vocm_min_v 0.7865 V
-       worst (ff_cold); swing_high met, 1.1488 V worst at ss_hot
+       worst (ff_cold); swing_high met, 1.1490 V worst at ss_hot
    * - 7
      - Edge feed-through through Cf
      - The 1 ns edge kicks each output about 23 mV the wrong way
      - serious
      - 0.34 pF feed-forward MIM from each input to its own output
-     - Built; swing rows met at every corner with 1.2 mV or more
+     - Built; swing rows met at every corner with 1.0 mV or more
    * - 8
      - Loop benches on hidden nets
      - Probes need sump, sumn and vcmc
      - serious
      - stb_dm, stb_cm and ol_gain build the driver from its blocks
-     - Run at every corner: pm_dm 84.8 deg, pm_cm 62.9 deg worst
+     - Run at every corner: pm_dm 84.8 deg, pm_cm 63.2 deg worst
    * - 9
      - Vds/Vdsat over idle devices
      - Pseudo-resistors and switches rest at Vds near 0
@@ -101,7 +103,7 @@ the test or run that covers it, with the result where one exists.
      - Large controlled sinks put a slow pole on vcmc
      - serious
      - Controlled share of 10 uA at L 4 driven by a 30 uA diode
-     - stb_cm and noise at every corner: 62.9 deg, 13.0 uVrms worst
+     - stb_cm and noise at every corner: 63.2 deg, 13.0 uVrms worst
    * - 11
      - Noise budget incomplete
      - Sink thermal noise left out
@@ -113,14 +115,14 @@ the test or run that covers it, with the result where one exists.
      - Summing nodes relax over seconds
      - serious
      - Reset switches on a power-up pulse from bias_gen
-     - startup at every corner: 15.4 us worst, summing nodes included
+     - startup at every corner: 15.5 us worst, summing nodes included
    * - 13
      - Pseudo-resistor current too high for THD
      - 5 pA at 0.35 V
      - minor
      - Five back-to-back pfet_01v8_hvt pairs, 0.26 pA at ff_hot
      - Runs of the stack alone at every corner: 0.26 pA at 0.35 V at ff_hot;
-       the reset paths add 0.09 pA. THD stretch row on the model: -75.9 dBc
+       the reset paths add 0.09 pA. THD stretch row on the model: -76.0 dBc
        worst (model bench, ss_hot), met
    * - 14
      - Settling below the simulator's tolerance
@@ -175,7 +177,7 @@ The table gives the three cases, each with what was done.
        The switches are weak, so the reset loop stays stable.
      - Superseded by finding 25: the reset path now joins each summing node
        to its output through 0.44 Mohm. Own row startup_mismatch, 5 samples
-       at tt: 13.8 us worst
+       at tt: 13.9 us worst
    * - 2
      - Late input common mode
      - Inputs rising 50 us after VDD lift the summing nodes to 1.33 V and
@@ -191,7 +193,7 @@ The table gives the three cases, each with what was done.
      - The switch on each summing node is a pfet_01v8_lvt with its n-well
        on vcmref, so its junction sees no voltage. Superseded by finding 24,
        which showed that junction's conductance magnifying the offset
-     - Own row vsum, op at every corner: 0.25 mV worst, tt
+     - Own row vsum, op at every corner: 0.17 mV worst, tt
 
 4. Review of the first cut
 ==========================
@@ -228,10 +230,11 @@ the fix, and the test or run that covers it, with its result.
        each output 2 to 3 mV
      - serious
      - 5 mV at 100 kHz and 5 mV at 1 MHz on the supply source throughout
-       the step. The vbn branch carries 80 uA, so the sinks track the
-       PMOS sources at 1 MHz (design notes, 1.16)
+       the step. The vbn branch carries 120 uA, so the sinks track the
+       PMOS sources at 1 MHz (design notes, 1.16 and 1.30)
      - Step rows met at every corner with the ripple; psrr_cm_1mhz_db
-       20.0 dB (ss_cold) to 24.8 dB (ff_cold)
+       20.5 dB (ss_cold) to 26.4 dB (ff_cold) over 30 mismatch samples a
+       corner, against the budget's 20 dB
    * - 20
      - Reset switch well on vcmref breaks the unity DC loop
      - DC gain from an OTA offset to the output of 10.9 at tt; offset
@@ -241,7 +244,7 @@ the fix, and the test or run that covers it, with its result.
        pfet_01v8_lvt pairs with wells on their own sources around 0.44
        Mohm of poly, so no junction runs from a summing node to a fixed
        potential
-     - Own row offset_gain, dc_gain at every corner: 0.9992 to 0.9998.
+     - Own row offset_gain, dc_gain at every corner: 0.9992 to 0.9997.
        Offset stretch row 3.58 mV at 3 sigma, met
    * - 21
      - Slow supply ramp ends the reset too early
@@ -292,7 +295,7 @@ switch at three corners. The table gives each finding with its fix and result.
      - No device of the reset path has a body on a fixed node; each
        switch's well is on its own source, as in the pseudo-resistor
        stack
-     - Own rows vsum (0.25 mV worst) and offset_gain (0.9992 worst) at
+     - Own rows vsum (0.17 mV worst) and offset_gain (0.9992 worst) at
        every corner
    * - 25
      - Reset loop phase margin
@@ -309,7 +312,7 @@ switch at three corners. The table gives each finding with its fix and result.
      - serious
      - No detector; the self-timed pulse serves fast ramps and rst serves
        slow ones
-     - Rows startup (15.4 us) and startup_slow (13.4 us) at every corner;
+     - Rows startup (15.5 us) and startup_slow (13.4 us) at every corner;
        the step rows carry the ripple
    * - 27
      - A gain set by the ratio alone leaves the gain row exposed
@@ -327,9 +330,36 @@ switch at three corners. The table gives each finding with its fix and result.
      - Spread over corners cut to 0.003 V/V, common mode from ripple cut
        by 10 dB, layout coupling into the trim path removed (design
        notes, 1.26)
-     - Swing rows at every corner: 1.2 mV (high, ss_hot) and 2.3 mV (low,
-       ff_cold) left; at least 1.9 mV at every crossing
+     - Swing rows at every corner: 1.0 mV (high, ss_hot) and 2.4 mV (low,
+       ff_cold) left; at least 2.0 mV at every crossing
 
 One claim was not taken: a readiness detector built on a replica of the input
 pair would have to trip within the 80 mV between 1.53 V and 1.61 V at ss_cold,
 so the chip's own power-on reset drives rst instead.
+
+6. Reading of the finished design
+=================================
+
+The finished design was read once more against the architecture's budgets and
+the last sign-off run's report, figure by figure. The table gives the one
+finding with its fix and result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 30 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 29
+     - Common-mode rejection at 1 MHz rounded up to its budget
+     - psrr_cm_1mhz_db 19.96 dB at ss_cold without mismatch and 19.66 dB
+       in the worst of 30 samples, reported as 20.0 dB against the 20 dB
+       of the swing budget
+     - minor
+     - vbn branch raised from 80 to 120 uA (design notes, 1.30)
+     - psrr bench at every corner with 30 samples: 20.5 dB worst
+       (ss_cold); swing rows met with 1.0 mV or more

@@ -14,12 +14,13 @@ xp1  np1  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=40    l=2    nf=4 ad=5.8 as=8.7
 
 * sink bias
 * vbn is mirrored back from vbp, not from iref, so the fold sinks track the PMOS sources.
-* The branch carries 80 uA rather than 10 so that vbn, loaded by 35 pF of sink gates,
+* The branch carries 120 uA rather than 10 so that vbn, loaded by 35 pF of sink gates,
 * still tracks at 1 MHz and cancels the load and tail currents that supply ripple moves.
-xp3  np3  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=320   l=2    nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ 8 units, 80 uA, so vbn follows vbp past 1 MHz
-xpc3 vbn  vbpc np3 np3 sky130_fd_pr__pfet_01v8 w=320   l=1    nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ 8 times xpc1
-xnc3 vbn  vbnc nn3 vss sky130_fd_pr__nfet_01v8 w=106.7 l=1    nf=16 ad=15.5 as=17.4 pd=111.4 ps=125.3 $ fold cascode density, so sink Vds matches
-xn3  nn3  vbn  vss vss sky130_fd_pr__nfet_01v8 w=480   l=6    nf=32 ad=69.6 as=74.0 pd=489.3 ps=519.9 $ 8 units of the fold sinks, 80 uA
+* At 80 uA the output common mode kept only 19.7 to 20.1 dB from the ripple at ss_cold.
+xp3  np3  vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=480   l=2    nf=48 ad=69.6 as=72.5 pd=493.9 ps=514.5 $ 12 units, 120 uA, so vbn follows vbp past 1 MHz
+xpc3 vbn  vbpc np3 np3 sky130_fd_pr__pfet_01v8 w=480   l=1    nf=48 ad=69.6 as=72.5 pd=493.9 ps=514.5 $ 12 times xpc1
+xnc3 vbn  vbnc nn3 vss sky130_fd_pr__nfet_01v8 w=160   l=1    nf=24 ad=23.2 as=25.1 pd=166.9 ps=180.9 $ fold cascode density, so sink Vds matches
+xn3  nn3  vbn  vss vss sky130_fd_pr__nfet_01v8 w=720   l=6    nf=48 ad=104.4 as=108.8 pd=733.9 ps=764.5 $ 12 units of the fold sinks, 120 uA
 
 * PMOS cascode bias
 xnr2 vbpc iref vss vss sky130_fd_pr__nfet_01v8 w=20    l=2    nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2      $ same unit as xnr0

@@ -65,37 +65,37 @@ The table gives the worst figure over the five corners (typical; slow at 1.62 V,
 | Closed-loop gain | 3.96 to 4.04 V/V | 3.964 V/V | step, ff_hot | met |
 | Open-loop DC gain | at least 60 dB | 66.3 dB | ol_gain, ff_hot | met |
 | Settling to 0.1% | at most 500 ns | 337 ns | step, ss_hot | met |
-| Lowest output during the step | at least 0.45 V | 0.4523 V | step, ff_cold | met |
-| Highest output during the step | at most 1.15 V | 1.1488 V | step, ss_hot | met |
+| Lowest output during the step | at least 0.45 V | 0.4524 V | step, ff_cold | met |
+| Highest output during the step | at most 1.15 V | 1.1490 V | step, ss_hot | met |
 | Differential phase margin | at least 60 deg | 84.8 deg | stb_dm, ff_cold | met |
-| Common-mode phase margin | at least 45 deg | 62.9 deg | stb_cm, ff_cold | met |
+| Common-mode phase margin | at least 45 deg | 63.2 deg | stb_cm, ff_cold | met |
 | VDD rejection at 100 kHz | at least 46 dB | 60.6 dB | psrr, ff_cold, 30 mismatch samples a corner | met |
 | Input-referred noise, 10 Hz to 100 kHz | at most 15 uVrms | 13.0 uVrms | noise, ff_hot | met |
-| Power | at most 1.2 mW | 0.814 mW | power, tt | met |
+| Power | at most 1.2 mW | 0.887 mW | power, tt | met |
 | Least Vds/Vdsat | at least 1.5 | 1.67 | op, ff_hot | met |
 | Fold ratio | 1.5 to 2.0 | 1.934 to 1.947 | op, ff_cold and ss_cold | met |
 | Output common mode at rest | 0.79 to 0.81 V | 0.8001 V | op, ff_hot | met |
-| Start-up | at most 50 us | 15.4 us | startup, ss_cold | met |
-| Model settling against transistors | at most 15% | 7.1% | model, ss_hot, model against transistors | met |
+| Start-up | at most 50 us | 15.5 us | startup, ss_cold | met |
+| Model settling against transistors | at most 15% | 6.7% | model, ss_hot, model against transistors | met |
 | Output offset, 3 sigma (stretch) | within 10 mV | 3.58 mV | offset, tt, 30 samples | met, gates nothing |
-| THD on the model (stretch) | at most -70 dBc | -75.9 dBc | model, ss_hot, model | met, gates nothing |
-| Summing node against output common mode (own row) | at most 50 mV | 0.25 mV | op, tt | met |
-| Start-up with mismatch (own row) | at most 50 us | 13.8 us | startup, tt, 5 samples | met |
+| THD on the model (stretch) | at most -70 dBc | -76.0 dBc | model, ss_hot, model | met, gates nothing |
+| Summing node against output common mode (own row) | at most 50 mV | 0.17 mV | op, tt | met |
+| Start-up with mismatch (own row) | at most 50 us | 13.9 us | startup, tt, 5 samples | met |
 | Offset gain (own row) | 0.9 to 1.1 V/V | 0.9992 V/V | dc_gain, ss_cold | met |
 | Phase margin in reset (own row) | at least 45 deg | 81.2 deg | stb_dm with rst high, ff_cold | met |
 | Ready after a 1 ms supply ramp (own row) | at most 50 us | 13.4 us | startup_slow, ss_cold | met |
 | Ready after a late input common mode (own row) | at most 50 us | 13.4 us | reset, ss_cold | met |
 | Output common mode, 3 sigma (own row) | 0.797 to 0.803 V | 0.7976 to 0.8029 V | op, tt, 30 samples | met |
-| Settling of the model (own row) | at most 500 ns | 313 ns | model, ss_hot, model | met |
+| Settling of the model (own row) | at most 500 ns | 314 ns | model, ss_hot, model | met |
 
 The drawn blocks have their own configurations, and both reach SIGNOFF PASS with zero DRC errors and an LVS match. The next table gives their rows and areas from the last runs of `signoff run signoff/fc_ota.toml` and `signoff run signoff/cmfb.toml`.
 
 | Block | Row | Limit | Worst figure (extracted) | Area |
 |---|---|---|---|---|
 | fc_ota | Open-loop DC gain, fc_ota_gain bench | at least 60 dB | 66.3 dB, ff_hot | 20633 um2 |
-| cmfb | Common-mode phase margin, stb_cm bench | at least 45 deg | 63.1 deg, ff_cold | 87549 um2 |
+| cmfb | Common-mode phase margin, stb_cm bench | at least 45 deg | 63.4 deg, ff_cold | 87549 um2 |
 
-The swing rows keep 1.2 mV (high) and 2.3 mV (low) and the gain row 0.004 V/V. The output common mode at 1 MHz sits 20.0 dB (ss_cold) to 24.8 dB (ff_cold) under the supply ripple (psrr bench, psrr_cm_1mhz_db). The OTA's gain with the outputs held at 0.45 and 1.15 V is 62.2 dB at ss_hot and 65.2 dB at ss_cold (ol_gain, gain_swing_db). `make crossings` ran op and step at six crossings of supply, temperature and passives with the drawn blocks, and every row held there (doc/design_notes.rst, section 3).
+The swing rows keep 1.0 mV (high, ss_hot) and 2.4 mV (low, ff_cold) and the gain row 0.004 V/V. The output common mode at 1 MHz sits 20.5 dB (ss_cold) to 26.4 dB (ff_cold) under the supply ripple over the 30 mismatch samples of each corner (psrr bench, psrr_cm_1mhz_db, printed only), against the 20 dB that the swing budget counts on. The OTA's gain with the outputs held at 0.45 and 1.15 V is 62.2 dB at ss_hot and 65.2 dB at ss_cold (ol_gain, gain_swing_db). `make crossings` ran op and step at six crossings of supply, temperature and passives with the drawn blocks, and every row held there (doc/design_notes.rst, section 3).
 
 signoff/pending, which CI prints, holds no open row: every row of the specification is met and every part is built, so the last run of each configuration ends in SIGNOFF PASS. doc/datasheet.rst gives every figure with its source, the model's fitted parameters at each corner, the swing under mismatch, the area and the sizing.
 
