@@ -50,9 +50,11 @@ bench: layout model
 signoff: layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# op and step at the range crossings, outside CI
+# op and step at the range crossings and skews, and the step with the
+# reference moved, outside CI
 crossings: layout
-	signoff run crossings/crossings.toml
+	@status=0; for config in crossings/crossings.toml crossings/reference.toml; do \
+		signoff run $$config || status=1; done; exit $$status
 
 # step over 30 mismatch samples at typical, outside CI
 mismatch: layout

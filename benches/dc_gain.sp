@@ -6,9 +6,9 @@ dc_gain bench: differential output per volt of OTA input offset
 * Built from the blocks with the top-level wiring, because the offset source
 * sits between sump and the OTA's vin, which the top level hides.
 xota  vdd vss sumn gin outn outp vbp vbpc vbnc vbn vcmc fc_ota
-xcmfb vdd vss outn outp vcmref vbp vbf vcmc cmfb
-xbias vdd vss iref rst vbp vbpc vbnc vbn vbf pup bias_gen
-xfb   inp inn sump sumn outp outn vcmref pup vdd vss feedback
+xcmfb vdd vss outn outp vcmref vbp vbf vcmc pd cmfb
+xbias vdd vss iref rst pd vbp vbpc vbnc vbn vbf pup bias_gen
+xfb   inp inn sump sumn outp outn vcmref pup pd gain0 gain1 vdd vss feedback
 .include ../netlist/wire_loads.spice
 
 * input offset

@@ -7,8 +7,8 @@ fc_ota_gain bench: open-loop differential gain of the OTA alone
 * bias, and is driven through 1 F, so the loop is open above DC. The rig
 * loads each output with 2 pF of MIM.
 xota  vdd vss gip gin outn outp vbp vbpc vbnc vbn vcmc fc_ota
-xcmfb vdd vss outn outp vcmref vbp vbf vcmc cmfb
-xbias vdd vss iref rst vbp vbpc vbnc vbn vbf pup bias_gen
+xcmfb vdd vss outn outp vcmref vbp vbf vcmc pd cmfb
+xbias vdd vss iref rst pd vbp vbpc vbnc vbn vbf pup bias_gen
 
 * loop break
 lrn   outn   gin    1g

@@ -9,9 +9,9 @@ ol_gain bench: open-loop differential gain of the OTA in its driver
 * offsets the returns, which holds the outputs at 0.45 and 1.15 V.
 .param shift=0
 xota  vdd vss gip gin outn outp vbp vbpc vbnc vbn vcmc fc_ota
-xcmfb vdd vss outn outp vcmref vbp vbf vcmc cmfb
-xbias vdd vss iref rst vbp vbpc vbnc vbn vbf pup bias_gen
-xfb   inp inn sump sumn outp outn vcmref pup vdd vss feedback
+xcmfb vdd vss outn outp vcmref vbp vbf vcmc pd cmfb
+xbias vdd vss iref rst pd vbp vbpc vbnc vbn vbf pup bias_gen
+xfb   inp inn sump sumn outp outn vcmref pup pd gain0 gain1 vdd vss feedback
 .include ../netlist/wire_loads.spice
 
 * loop break

@@ -5,7 +5,7 @@ psrr bench: supply rejection at 100 kHz referred to the input
 
 * device under test
 .include ../netlist/doofold.spice
-xdut  vdd vss inp inn outp outn vcmref iref rst doofold
+xdut  vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1 doofold
 
 .control
 save outp outn vdd

@@ -14,6 +14,11 @@ vref  vrsrc  vss    pwl(0 0 10u 0.8)
 vrst  rstsrc vss    pwl(0 0 70u 0 70.001u 1.8 80u 1.8 80.001u 0)
 rrst  rstsrc rst    1k
 
+* power-down low, gain code 00
+vpd   pdsrc  vss    dc 0
+rpd   pdsrc  pd     1k
+.include gain_code.spice
+
 .include loads.spice
 
 * inputs at 0 V until 60 us, through 1 kohm a side
@@ -24,7 +29,7 @@ rsn   sign   inn    1k
 
 * device under test
 .include ../netlist/doofold.spice
-xdut  vdd vss inp inn outp outn vcmref iref rst doofold
+xdut  vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1 doofold
 
 .control
 save outp outn vdd xdut.sump xdut.sumn xdut.pup

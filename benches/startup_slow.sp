@@ -14,12 +14,17 @@ vref  vrsrc  vss    pwl(0 0 10u 0.8)
 vrst  rstsrc vss    pwl(0 1.8 1.2m 1.8 1.200001m 0)
 rrst  rstsrc rst    1k
 
+* power-down low, gain code 00
+vpd   pdsrc  vss    dc 0
+rpd   pdsrc  pd     1k
+.include gain_code.spice
+
 .include loads.spice
 .include inputs.spice
 
 * device under test
 .include ../netlist/doofold.spice
-xdut  vdd vss inp inn outp outn vcmref iref rst doofold
+xdut  vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1 doofold
 
 .control
 save outp outn vdd xdut.sump xdut.sumn xdut.pup

@@ -7,9 +7,9 @@ stb_cm bench: common-mode loop gain by Tian's double injection
 * between the error amplifier's output and the OTA's vcmc input.
 .param inject=0
 xota  vdd vss sumn sump outn outp vbp vbpc vbnc vbn gk fc_ota
-xcmfb vdd vss outn outp vcmref vbp vbf vcmc cmfb
-xbias vdd vss iref rst vbp vbpc vbnc vbn vbf pup bias_gen
-xfb   inp inn sump sumn outp outn vcmref pup vdd vss feedback
+xcmfb vdd vss outn outp vcmref vbp vbf vcmc pd cmfb
+xbias vdd vss iref rst pd vbp vbpc vbnc vbn vbf pup bias_gen
+xfb   inp inn sump sumn outp outn vcmref pup pd gain0 gain1 vdd vss feedback
 .include ../netlist/wire_loads.spice
 
 * probe, voltage injection then current injection

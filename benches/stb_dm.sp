@@ -7,9 +7,9 @@ stb_dm bench: differential loop gain by Tian's double injection
 * between the summing nodes and the OTA inputs, which the top level hides.
 .param inject=0
 xota  vdd vss gip gin outn outp vbp vbpc vbnc vbn vcmc fc_ota
-xcmfb vdd vss outn outp vcmref vbp vbf vcmc cmfb
-xbias vdd vss iref rst vbp vbpc vbnc vbn vbf pup bias_gen
-xfb   inp inn sump sumn outp outn vcmref pup vdd vss feedback
+xcmfb vdd vss outn outp vcmref vbp vbf vcmc pd cmfb
+xbias vdd vss iref rst pd vbp vbpc vbnc vbn vbf pup bias_gen
+xfb   inp inn sump sumn outp outn vcmref pup pd gain0 gain1 vdd vss feedback
 .include ../netlist/wire_loads.spice
 
 * probes, voltage injection then current injection, opposite on each side

@@ -46,6 +46,7 @@ set xmm2  {16     20    4}
 set xmjt  {80     2     8}
 set xmja  {40     1     4}
 set xmjb  {40     1     4}
+set xmpd  {1      0.5   1}
 
 # Passive sizes: resistor strip length (um) and strips of one snake body, MIM
 # side (um). Magic extracts a snake as one resistor whose length is the strips'
@@ -76,8 +77,8 @@ set well_gap     3.0
 # Trunk order, left to right. The trim path's high-impedance nets keep to the
 # left of a grounded shield trunk and three quiet trunks, away from the nets
 # that swing with the outputs, whose coupling the slow integrator would hold.
-set trunks {vdd vss vbp vbf vcmref dq jt ea da vcmc it dm vi sf shield sc sr gr vop von sp sn gp gn}
-set ports  {vdd vss vop von vcmref vbp vbf vcmc}
+set trunks {pd vdd vss vbp vbf vcmref dq jt ea da vcmc it dm vi sf shield sc sr gr vop von sp sn gp gn}
+set ports  {vdd vss vop von vcmref vbp vbf vcmc pd}
 set probes {sp sn sc sr}
 
 # ------------------------------------------------------------------------------
@@ -339,9 +340,14 @@ set fingers [paired [mirrored {C A C A C} 2]]
 holds $fingers A xmda
 holds $fingers C xmdc
 channel diodes_s {vss da vcmc}
-set b [mos_row xdiodes sky130_fd_pr__nfet_01v8 $w $l $fingers {A da C vcmc} {A da C vcmc} vss vss $x0 $cursor]
-set cursor [lindex $b 3]
-channel diodes_g {da vcmc}
+set b1 [mos_row xdiodes sky130_fd_pr__nfet_01v8 $w $l $fingers {A da C vcmc} {A da C vcmc} vss vss $x0 $cursor]
+
+# power-down pull on vcmc, beside the diodes
+lassign $xmpd w l nf
+set b2 [mos_row xpull sky130_fd_pr__nfet_01v8 $w $l {P} {P pd} {P vcmc} vss vss \
+    [expr {[lindex $b1 2] + $well_gap}] $cursor]
+set cursor [expr {max([lindex $b1 3], [lindex $b2 3])}]
+channel diodes_g {da vcmc pd}
 
 # trim mirror, common centroid
 lassign [group xmm1 xmm2] w l

@@ -6,14 +6,14 @@
 * network stays transistors. The model has no reset output, so pup is held
 * low, as it is once the power-up pulse has ended; .model doofold_ota_fit,
 * with the fitted parameters, is written by model/fit.py beside each deck.
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * amplifier, common-mode loop and bias
 nota  vdd vss sumn sump outn outp vcmref doofold_ota_fit
 
 * feedback network, out of reset
 vpup  pup vss dc 0
-xfb   inp inn sump sumn outp outn vcmref pup vdd vss feedback
+xfb   inp inn sump sumn outp outn vcmref pup pd gain0 gain1 vdd vss feedback
 
 * reference input
 rref  iref vss 50k

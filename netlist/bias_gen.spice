@@ -2,7 +2,7 @@
 * bias_gen.spice   Wide-swing cascode bias and power-up pulse
 * ------------------------------------------------------------------------------
 
-.subckt bias_gen vdd vss iref rst vbp vbpc vbnc vbn vbf pup
+.subckt bias_gen vdd vss iref rst pd vbp vbpc vbnc vbn vbf pup
 
 * reference diode
 xnr0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=20    l=2    nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2      $ unit sink, takes the reference
@@ -40,6 +40,7 @@ xnf  vbf  vbf  vss vss sky130_fd_pr__nfet_01v8 w=20    l=2    nf=2 ad=2.9 as=5.8
 xpt  vc   vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=1     l=20   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ about 50 nA from vbp
 xct  vc   vss          sky130_fd_pr__cap_mim_m3_1 w=22    l=22                                         $ about 1 pF, 10 us after the ramp
 xrs  vc   rst  vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ empties xct within 1 us of rst
+xps  vc   pd   vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ same as xrs, for pd
 
 * inverter chain
 xi1n i1   vc   vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=2    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long L limits crowbar on slow ramp
@@ -48,5 +49,17 @@ xi2n i2   i1   vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1 ad=0.122 as=0
 xi2p i2   i1   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ twice xi2n for a mid threshold
 xi3n pup  i2   vss vss sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ drives about 20 fF
 xi3p pup  i2   vdd vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ drives about 20 fF
+
+* power-down pulls
+* While pd is high the reference is shunted and every bias line is pulled to
+* the rail that turns its devices off, so only leakage flows from vdd.
+xdip pdb  pd   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ twice xdin for a mid threshold
+xdin pdb  pd   vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum size, drives gates only
+xdr  iref pd   vss vss sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ takes 10 uA under 50 mV if the reference stays on
+xdp  vbp  pdb  vdd vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ load and tail gates to vdd
+xdc  vbpc pdb  vdd vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ cascode gates to vdd
+xdn  vbn  pd   vss vss sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ sink gates to vss
+xdnc vbnc pd   vss vss sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ cascode gates to vss
+xdf  vbf  pd   vss vss sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ follower sink gates to vss
 
 .ends bias_gen

@@ -2,7 +2,7 @@
 * cmfb.spice   Follower-sensed continuous-time common-mode loop
 * ------------------------------------------------------------------------------
 
-.subckt cmfb vdd vss vop von vcmref vbp vbf vcmc
+.subckt cmfb vdd vss vop von vcmref vbp vbf vcmc pd
 
 * gate lift
 * Each follower gate sits 0.22 V above its output, set by 1.8 uA through 125 kohm
@@ -69,5 +69,8 @@ xcti  vi     vss                  sky130_fd_pr__cap_mim_m3_1  l=31.5   w=31.5   
 xmjt  jt     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     l=2      w=80     nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9  $ 2 bias units, 20 uA steering range
 xmja  vcmc   vi     jt     jt     sky130_fd_pr__pfet_01v8_lvt l=1      w=40     nf=4  ad=5.8   as=5.8   pd=41.16  ps=41.16  $ lvt for headroom under gates near 0.65 V; four fingers for a common centroid
 xmjb  vss    dm     jt     jt     sky130_fd_pr__pfet_01v8_lvt l=1      w=40     nf=4  ad=5.8   as=5.8   pd=41.16  ps=41.16  $ same as xmja
+
+* power-down pull
+xmpd  vcmc   pd     vss    vss    sky130_fd_pr__nfet_01v8     l=0.5    w=1      nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58  $ holds the controlled sinks off; small, and long enough for the drawn strips to take their vias
 
 .ends cmfb

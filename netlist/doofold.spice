@@ -7,17 +7,17 @@
 .include bias_gen.spice
 .include feedback.spice
 
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * amplifier and common-mode loop
 xota  vdd vss sumn sump outn outp vbp vbpc vbnc vbn vcmc fc_ota
-xcmfb vdd vss outn outp vcmref vbp vbf vcmc cmfb
+xcmfb vdd vss outn outp vcmref vbp vbf vcmc pd cmfb
 
 * bias
-xbias vdd vss iref rst vbp vbpc vbnc vbn vbf pup bias_gen
+xbias vdd vss iref rst pd vbp vbpc vbnc vbn vbf pup bias_gen
 
 * feedback network
-xfb   inp inn sump sumn outp outn vcmref pup vdd vss feedback
+xfb   inp inn sump sumn outp outn vcmref pup pd gain0 gain1 vdd vss feedback
 
 * wire loads of schematic-only blocks
 .include wire_loads.spice

@@ -2,7 +2,7 @@
 * feedback.spice   Capacitive feedback, pseudo-resistors and reset paths
 * ------------------------------------------------------------------------------
 
-.subckt feedback inp inn sump sumn outp outn vcmref pup vdd vss
+.subckt feedback inp inn sump sumn outp outn vcmref pup pd gain0 gain1 vdd vss
 
 * input capacitors, sump side
 xcip1 sump inp  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
@@ -93,5 +93,11 @@ xs5n  m3n  pupb r6n    r6n    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 
 xs6n  m3n  pupb r7n    r7n    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1n
 xs7n  m4n  pupb r7n    r7n    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1n
 xs8n  m4n  pupb outp   outp   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1n
+
+* power-down pulls
+* The OTA is off in power-down, so small devices hold the outputs at vss and a
+* wake starts from the state that a power-up starts from.
+xpdp  outp pd   vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ leakage only at rest, 2 fF on the output
+xpdn  outn pd   vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xpdp
 
 .ends feedback

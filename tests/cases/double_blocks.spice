@@ -24,13 +24,13 @@ cgn  vin  vss  0.5p
 
 * Common-mode gain 2.5 into vcmc through 100 kohm, so the loop gain is 50
 * with poles at 50 kHz and 1.59 MHz (100 kohm on the OTA's 1 pF).
-.subckt cmfb vdd vss vop von vcmref vbp vbf vcmc
+.subckt cmfb vdd vss vop von vcmref vbp vbf vcmc pd
 bx   x    vss  v = 0.5 + 2.5 * ((v(vop) + v(von)) / 2 - v(vcmref))
 ro   x    vcmc 100k
 .ends cmfb
 
 * bias lines held by resistors only, pup follows rst
-.subckt bias_gen vdd vss iref rst vbp vbpc vbnc vbn vbf pup
+.subckt bias_gen vdd vss iref rst pd vbp vbpc vbnc vbn vbf pup
 rr   iref vss  10k
 rp   vbp  vss  1meg
 rpc  vbpc vss  1meg
@@ -41,7 +41,7 @@ bu   pup  vss  v = v(rst)
 .ends bias_gen
 
 * 2 pF in, 0.5 pF back, 1 Tohm for the bias, 500 kohm across Cf while pup is at 1.8 V
-.subckt feedback inp inn sump sumn outp outn vcmref pup vdd vss
+.subckt feedback inp inn sump sumn outp outn vcmref pup pd gain0 gain1 vdd vss
 cip  inp  sump 2p
 cin  inn  sumn 2p
 cfp  outn sump 0.5p

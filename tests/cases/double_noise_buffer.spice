@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * vin_uvrms sqrt(4kT (2 x 1 kohm + 20 kohm) x 99990 Hz) = 6.04 at 27 C
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * noise of 20 kohm, open
 rnoise  nz vss 20k

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * vin_uvrms sqrt(4kT (2 x 1 kohm + 160 kohm / 16) x 99990 Hz) = 4.46 at 27 C
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * noise of 160 kohm, open
 rnoise  nz vss 160k

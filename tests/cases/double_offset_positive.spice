@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * vos_mv 3
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * outputs
 vp      outp vss 0.8015

@@ -27,7 +27,7 @@ rtie a vss 1k
 .ends standin_ota
 
 * outputs at 0.81 and 0.79 V, summing nodes at 0.83 and 0.78 V
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 xota vdd vss standin_ota
 vop  outp vss 0.81
 von  outn vss 0.79

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * power_mw vdd^2 / 6 kohm: 0.54 at 1.8 V, 0.4374 at 1.62 V
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * supply load
 rsup    vdd vss 6k

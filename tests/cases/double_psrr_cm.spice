@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * psrr_cm_1mhz_db 20; the differential output carries 0.004 of the pin, psrr_db 60
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * supply pin load, 0.5 ohm at 100 kHz like the rig's series resistor
 cpin    vdd vss 3.1831u

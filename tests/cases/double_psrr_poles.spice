@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * at 100 kHz only: signal gain 4 / sqrt(2), supply gain 0.004: psrr_db 56.99
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * signal, gain 4 with a pole at 100 kHz
 esig    target vss inp inn 4

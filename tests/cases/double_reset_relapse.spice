@@ -4,7 +4,7 @@
 
 * ready at 90 us, differential output 20 mV from 99 us to 101 us: ready again at
 * 101 us plus the edge's 10 mV point, ready_us 21.0005
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * reset pulse
 vpup    pup  vss pwl(0 0 70u 0 70.001u 1.8 90u 1.8 90.001u 0)

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * common mode 0.7 V to 0.8 V from 1.22 ms to 1.23 ms: 0.79 V at 1.229 ms, ready_us 29
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * reset pulse
 vpup    pup  vss pwl(0 1.8 1.21m 1.8 1.210001m 0)

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * outputs and summing nodes at rest throughout; pup falls 10 us after rst, over 1 ns: ready_us 10.0005
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * reset pulse
 vpup    pup  vss pwl(0 1.8 1.21m 1.8 1.210001m 0)

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * outputs at rest but pup stays high, so the driver is never ready
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * reset pulse
 vpup    pup  vss 1.8

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * common mode 0.7 V to 0.8 V from 20 us to 30 us: 0.79 V at 29 us, ready_us 20
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * common mode, differential output and summing-node offsets
 vcm     cm  vss pwl(0 0.7 20u 0.7 30u 0.8)

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * sump 0.1 V over the common mode to 0 from 20 us to 30 us: 50 mV at 25 us, ready_us 16
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * common mode, differential output and summing-node offsets
 vcm     cm  vss 0.8

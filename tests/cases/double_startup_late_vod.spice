@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * differential output 0.1 V to 0 from 20 us to 30 us: 10 mV at 29 us, ready_us 20
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * common mode, differential output and summing-node offsets
 vcm     cm  vss 0.8

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * ready at 11.9875 us, lost at 30 us, ready again at 31.9 us: ready_us 22.9
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * common mode, differential output and summing-node offsets
 vcm     cm  vss pwl(0 0 11u 0 12u 0.8)

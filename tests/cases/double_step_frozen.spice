@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * holds -0.7 V through the main edge: gain_vv 0, settle_ns none or 500 and over
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * gain and pole, cut off at 1 us as if latched
 etarget target vss inp inn 4

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * settle_ns 1620.93 - 1200.5 = 420.43 at the bump's fall, outp peaks at 1.16 V
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * gain and pole
 etarget target vss inp inn 4

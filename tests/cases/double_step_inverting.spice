@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * gain_vv -4, settle_ns 152.0, outputs 0.45 V to 1.15 V
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * gain and pole
 etarget target vss inp inn -4

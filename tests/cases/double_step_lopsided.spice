@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * outp 0.45 V to 1.15 V, outn 0.5 V to 1.1 V, gain_vv 4 x 13/14
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * gain and pole
 etarget target vss inp inn 4

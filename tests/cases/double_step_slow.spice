@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * gain_vv 4, settle_ns 40 ns x ln(2000) = 304.0
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * gain and pole
 etarget target vss inp inn 4

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * still moving at the window's end: settle_ns near 1480, gain_vv near 1.4
-.subckt doofold vdd vss inp inn outp outn vcmref iref rst
+.subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * gain and pole
 etarget target vss inp inn 4
