@@ -8,7 +8,7 @@
 module doofold_ota(vdd, vss, vip, vin, vop, von, vcmref);
     inout vdd, vss, vip, vin, vop, von, vcmref;
     electrical vdd, vss, vip, vin, vop, von, vcmref;
-    electrical x, l, y, n;
+    electrical x, l, y, n, ref;
 
     // small signal
     parameter real a0      = 2000    from (1:inf);       // differential DC gain, V/V
@@ -55,6 +55,16 @@ module doofold_ota(vdd, vss, vip, vin, vop, von, vcmref);
 
     real vd, vodt, vcmt, vpt, vnt, vp, vn;
 
+    // ln(1 + exp(u)) written so that no exponent grows, since a Newton step of
+    // the operating point can put tens of volts on a target
+    analog function real softplus;
+        input u;
+        real u;
+        begin
+            softplus = max(u, 0) + ln(1 + exp(-abs(u)));
+        end
+    endfunction
+
     analog begin
         // input noise source
         V(n) <+ white_noise(en * en, "white") + flicker_noise(en * en * fcorner, 1, "flicker");
@@ -63,24 +73,30 @@ module doofold_ota(vdd, vss, vip, vin, vop, von, vcmref);
         I(vip, vss) <+ cin * ddt(V(vip, vss));
         I(vin, vss) <+ cin * ddt(V(vin, vss));
 
+        // Internal states are held about a 1 V reference, not ground, because
+        // ngspice's voltage tolerance near 0 V is vntol alone (0.1 uV in the
+        // benches), which the summing nodes' Tohm network cannot resolve, so
+        // the operating point failed and fell back to a transient one.
+        V(ref, vss) <+ 1.0;
+
         // dominant pole and slew limit
         vd = V(vip, vin) + V(n);
-        I(x) <+ -imax * tanh(gm * vd / imax);
-        I(x) <+ V(x) / r1 * (1 + (V(x) / vk) * (V(x) / vk)) + c1 * ddt(V(x));
+        I(x, ref) <+ -imax * tanh(gm * vd / imax);
+        I(x, ref) <+ V(x, ref) / r1 * (1 + (V(x, ref) / vk) * (V(x, ref) / vk)) + c1 * ddt(V(x, ref));
 
         // doublet, then the second pole
-        I(l) <+ (V(l) - V(x)) / r3 + c3 * ddt(V(l));
-        I(y) <+ (V(y) - (k * V(x) - (k - 1) * V(l))) / r2 + c2 * ddt(V(y));
+        I(l, ref) <+ (V(l, ref) - V(x, ref)) / r3 + c3 * ddt(V(l, ref));
+        I(y, ref) <+ (V(y, ref) - (k * V(x, ref) - (k - 1) * V(l, ref))) / r2 + c2 * ddt(V(y, ref));
 
         // targets with the supply terms
-        vodt = V(y) + ksdm * (V(vdd, vss) - vddnom);
+        vodt = V(y, ref) + ksdm * (V(vdd, vss) - vddnom);
         vcmt = V(vcmref, vss) + kscm * (V(vdd, vss) - vddnom);
         vpt  = vcmt + vodt / 2;
         vnt  = vcmt - vodt / 2;
 
         // soft swing limit between vmin and vmax
-        vp = vmin + vsoft * ln(1 + exp((vpt - vmin) / vsoft)) - vsoft * ln(1 + exp((vpt - vmax) / vsoft));
-        vn = vmin + vsoft * ln(1 + exp((vnt - vmin) / vsoft)) - vsoft * ln(1 + exp((vnt - vmax) / vsoft));
+        vp = vmin + vsoft * (softplus((vpt - vmin) / vsoft) - softplus((vpt - vmax) / vsoft));
+        vn = vmin + vsoft * (softplus((vnt - vmin) / vsoft) - softplus((vnt - vmax) / vsoft));
 
         // outputs
         I(vop, vss) <+ (V(vop, vss) - vp) / rout;
