@@ -4,17 +4,22 @@
 
 .subckt feedback inp inn sump sumn outp outn vcmref pup pd gain0 gain1 vdd vss
 
+* The first input unit of each side is always on its input. The second sits on
+* the bank of one, on the input while gain0 is low, and the third and fourth on
+* the bank of two, on the input while gain1 is low. Every unit keeps its plate on
+* the summing node, so the switches sit on the input side only.
+
 * input capacitors, sump side
-xcip1 sump inp  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
-xcip2 sump inp  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
-xcip3 sump inp  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
-xcip4 sump inp  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
+xcip1 sump inp    sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
+xcip2 sump bank1p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
+xcip3 sump bank2p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
+xcip4 sump bank2p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
 
 * input capacitors, sumn side
-xcin1 sumn inn  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
-xcin2 sumn inn  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
-xcin3 sumn inn  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
-xcin4 sumn inn  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
+xcin1 sumn inn    sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
+xcin2 sumn bank1n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
+xcin3 sumn bank2n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
+xcin4 sumn bank2n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
 
 * feedback capacitors
 * Each feedback unit is drawn 0.25% larger than an input unit, which sets the
@@ -25,6 +30,9 @@ xcfp  sump outn sky130_fd_pr__cap_mim_m3_1 w=15.7  l=15.7   $ 0.25% over the inp
 xcfn  sumn outp sky130_fd_pr__cap_mim_m3_1 w=15.7  l=15.7   $ same as xcfp
 
 * feed-forward capacitors
+* They stay on the inputs at every code rather than follow the banks: at codes
+* 01, 10 and 11 the outputs' extremes stay within 0.05 mV of those at code 00
+* at every corner, since the over-cancelled kick leads towards the final value.
 xcxp  outp inp  sky130_fd_pr__cap_mim_m3_1 w=12.89 l=12.89  $ 0.34 pF, cancels edge kick through Cf
 xcxn  outn inn  sky130_fd_pr__cap_mim_m3_1 w=12.89 l=12.89  $ 0.34 pF, cancels edge kick through Cf
 
@@ -93,6 +101,42 @@ xs5n  m3n  pupb r6n    r6n    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 
 xs6n  m3n  pupb r7n    r7n    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1n
 xs7n  m4n  pupb r7n    r7n    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1n
 xs8n  m4n  pupb outp   outp   sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xs1n
+
+* bank gate drivers
+xd1n  bank1_on  gain0    vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static, drives gates only
+xd1p  bank1_on  gain0    vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice xd1n for a mid threshold
+xd2n  bank1_off bank1_on vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xd1n
+xd2p  bank1_off bank1_on vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as xd1p
+xd3n  bank2_on  gain1    vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xd1n
+xd3p  bank2_on  gain1    vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as xd1p
+xd4n  bank2_off bank2_on vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as xd1n
+xd4p  bank2_off bank2_on vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as xd1p
+
+* Each bank gate is a pair of lvt devices of 100 um, which passes 177 ohm or
+* less from 0.45 to 1.15 V at ss_cold, where 90 um passes 199 ohm at 0.9 V and
+* leaves no margin to 200 ohm. The bank of two takes the same gate, since its
+* 0.18 ns is still far below the 1 ns input edge. An off bank's plate is held
+* at vss on the input side of its units.
+
+* bank of one, inp side
+xg1np bank1p bank1_on  inp vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  $ with xg1pp, 180 ohm or less at ss_cold
+xg1pp bank1p bank1_off inp vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  $ same width as xg1np
+xo1p  bank1p bank1_off vss vss sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58     $ holds an off plate, no speed needed
+
+* bank of two, inp side
+xg2np bank2p bank2_on  inp vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  $ same as xg1np
+xg2pp bank2p bank2_off inp vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  $ same as xg1pp
+xo2p  bank2p bank2_off vss vss sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58     $ same as xo1p
+
+* bank of one, inn side
+xg1nn bank1n bank1_on  inn vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  $ same as xg1np
+xg1pn bank1n bank1_off inn vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  $ same as xg1pp
+xo1n  bank1n bank1_off vss vss sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58     $ same as xo1p
+
+* bank of two, inn side
+xg2nn bank2n bank2_on  inn vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  $ same as xg1np
+xg2pn bank2n bank2_off inn vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  $ same as xg1pp
+xo2n  bank2n bank2_off vss vss sky130_fd_pr__nfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58     $ same as xo1p
 
 * power-down pulls
 * The OTA is off in power-down, so small devices hold the outputs at vss and a
