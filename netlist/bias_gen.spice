@@ -46,14 +46,29 @@ xps  vc   pd   vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  nf=1 ad=0.122 as=0
 xi1n i1   vc   vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=2    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long L limits crowbar on slow ramp
 xi1p i1   vc   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42  l=2    nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long L limits crowbar on slow ramp
 xi2n i2   i1   vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum size
-xi2p i2   i1   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ twice xi2n for a mid threshold
+xi2p i2   i1   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ not minimum L, which leaks 37 nA at ff_hot with pd high
 xi3n pup  i2   vss vss sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ drives about 20 fF
 xi3p pup  i2   vdd vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ drives about 20 fF
+
+* wake assist
+* xwa sinks about 100 uA from vbp while vbp sits near vdd, after pd falls and
+* at power-up, so the 58 pC of load gates move in well under 1 us rather than
+* the 6 us that the reference alone takes. xwd lifts ve over xws once the
+* units carry a tenth of their current, and xwa lets go before they conduct in
+* full. xws draws only while pup is high, so at rest the assist carries no
+* current. With pd high xwu holds ve at vdd, so xwa leaves vbp to xdp.
+xwd  ve   vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=20    l=2    nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2      $ half a unit, trips at a tenth of the unit current
+xws  ve   iref ws  vss sky130_fd_pr__nfet_01v8 w=1     l=2    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ a twentieth of xnr0, 0.5 uA
+xwg  ws   pup  vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ switch, drops millivolts at 0.5 uA
+xwu  ve   pdb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ holds ve high with pd high
+xwip veb  ve   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ drives one small gate
+xwin veb  ve   vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ drives one small gate
+xwa  vbp  veb  vss vss sky130_fd_pr__nfet_01v8 w=1.5   l=2    nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 80 to 160 uA over the corners with vdd on its gate, 100 uA at tt
 
 * power-down pulls
 * While pd is high the reference is shunted and every bias line is pulled to
 * the rail that turns its devices off, so only leakage flows from vdd.
-xdip pdb  pd   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ twice xdin for a mid threshold
+xdip pdb  pd   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ not minimum L, which passes 0.35 uA at ff_hot with pd 0.18 V under vdd
 xdin pdb  pd   vss vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum size, drives gates only
 xdr  iref pd   vss vss sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ takes 10 uA under 50 mV if the reference stays on
 xdp  vbp  pdb  vdd vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ load and tail gates to vdd

@@ -219,3 +219,39 @@ def test_noise_divided_by_gain(run_bench):
 def test_noise_dead_driver(run_bench):
     result = run_bench("noise", "double_dead.spice")
     assert_no_pass(result, "vin_uvrms", lambda number: number <= NOISE_MAX_UVRMS)
+
+
+# power_down
+
+def test_power_down_known_current(run_bench):
+    # 300 uA while pd is low must not count
+    result = run_bench("power_down", "double_pd_supply.spice")
+    assert value(result, "idd_pd_ua") == pytest.approx(0.5, rel=0.01)
+
+
+def test_power_down_current_before_window(run_bench):
+    # 20 uA after pd rises and 50 uA while the inputs are up, both over before the window
+    result = run_bench("power_down", "double_pd_early_current.spice")
+    assert value(result, "idd_pd_ua") == pytest.approx(0.2, rel=0.01)
+
+
+@pytest.mark.parametrize("double, ready_us", [
+    ("double_pd_supply.spice", 12.0005),
+    ("double_pd_wake_pup.spice", 12.0005),
+    ("double_pd_wake_cm.spice", 9.9),
+    ("double_pd_wake_sumn.spice", 7.0005),
+    ("double_pd_relapse.spice", 16.0005),
+])
+def test_power_down_wake_time(run_bench, double, ready_us):
+    result = run_bench("power_down", double)
+    assert value(result, "ready_us") == pytest.approx(ready_us, abs=0.05)
+
+
+@pytest.mark.parametrize("double", [
+    "double_pd_never.spice",
+    "double_pd_sump_off.spice",
+    "double_pd_pup_stuck.spice",
+])
+def test_power_down_never_ready(run_bench, double):
+    result = run_bench("power_down", double)
+    assert_no_pass(result, "ready_us", lambda number: number < 1000)
