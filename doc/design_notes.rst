@@ -304,6 +304,135 @@ corner, for 73 uW more (power 0.887 mW at tt). In the whole sign-off run the
 swing rows moved by 0.2 mV at most: 1.1490 V high at ss_hot and 0.4524 V low at
 ff_cold.
 
+1.31 Power-down pull too short for its drawn vias
+-------------------------------------------------
+
+The first drawn power-down pull on vcmc in cmfb, an nfet of 1/0.15, failed
+Magic's and KLayout's met1 and met2 spacing and met1 area rules (signoff run of
+signoff/cmfb.toml, drc). At 0.15 um the finger pitch is 0.44 um, so the vias
+that the layout script lands on the source and drain strips sit 0.12 um apart.
+The pull is now 1/0.5, which gives a 0.79 um pitch and passes both decks and
+LVS.
+
+1.32 Model operating point failed
+---------------------------------
+
+The model bench's model step and sine runs printed "Transient op started" at tt,
+and their summing nodes started near 0.2 V against 0.8 V. The model's pole,
+doublet and second-pole nodes rested near 0 V, where ngspice's convergence test
+is vntol alone (0.1 uV), and the Tohm pseudo-resistor network around them could
+not be solved that finely. The transistor runs converge, because the OTA's own
+high-impedance nodes rest near 0.8 V. The model's internal states are now held
+about a 1 V reference inside the model, and every model deck reaches a true
+operating point. At tt the model's settling moved from 266.0 to 264.5 ns and its
+THD from -84.1 to -84.0 dBc; at ss_hot neither run had fallen back, and both
+figures stayed at 312.6 ns and -75.9 dBc (model bench, model against the
+extracted core, before and after).
+
+1.33 Wake of 19.2 us without an assist
+--------------------------------------
+
+power_down read 19.2 us at ss_cold against the own row's 20 us (tt 17.7 us,
+ff_hot 16.4 us). vbp took 6.7 us to fall from vdd on the 10 uA reference alone,
+then the timer took 12.5 us. A wake assist now sinks about 100 uA from vbp
+until a detector pfet on vbp, half a bias unit, carries a tenth of a unit's
+current, and lets go 100 to 175 mV above vbp's final value, so vbp never
+undershoots. vbp forms in about 2.3 us and the wake reads 15.0 us at ss_cold.
+The detector's 0.5 uA sink runs only while pup is high, because a sink left on
+at rest would hold the detector in triode below the Vds/Vdsat row.
+
+1.34 Crowbar current in power-down at 1.98 V
+--------------------------------------------
+
+power_down read 0.398 uA with pd high at ff_hot. pd comes from 1.8 V logic, so
+under a 1.98 V supply the pd inverter's minimum-length pfet saw 0.18 V of gate
+drive and passed 0.35 uA, and the off minimum-length pfet of the timer's second
+inverter leaked another 37 nA. Both are now 0.5 um long, and the operating point
+with pd high draws 1.0 nA at ff_hot. The power_down figure, a 4 us average of
+the transient 12 us after pd rises, reads 17 nA there, because nodes left
+floating by the pd edge (the load cascode sources, the vbn branch and the trim
+integrator) are still settling.
+
+1.35 Bank gate at 199 ohm
+-------------------------
+
+A 90 um pair of nfet_01v8_lvt and pfet_01v8_lvt measured 198.6 ohm at 0.9 V at
+ss_cold in a device deck, against 200 ohm. The peak sits where neither device
+is strongly on. The gates are now 100 um of 10 fingers, which read 176.8 ohm at
+ss_cold (tgate bench).
+
+1.36 Operating point of the gate bench
+--------------------------------------
+
+The first tgate bench, at reltol 1e-6 and again at 1e-5, lost its operating
+point at tt and fell back to a transient one, because the feedback network's
+Tohm stacks then set the summing nodes alone. The bench now holds the reset on,
+so its paths set the summing nodes, and uses the step bench's tolerances; it
+converges at every corner and agrees with the 1e-5 run to five digits.
+
+1.37 Code names read as numbers
+-------------------------------
+
+The first step_gain run printed gain_1_vv for code 01 and then failed, because
+ngspice read a code written 01 as the number 1. The name is now built from the
+two bits as a string, and a test checks every printed name.
+
+1.38 Common-mode trim out of range at the process skews
+------------------------------------------------------
+
+With fc_ota and cmfb extracted, the op bench at fs, 85 C, 1.98 V put the trim's
+steering device xmja at Vds 0.098 V, Vds/Vdsat 0.47, and the output common mode
+over 30 samples missed its own row of 0.797 to 0.803 V at sf and fs at both
+temperature ends (0.7965 V at sf, -20 C; 0.8065 V at fs, -20 C) and at ss,
+-20 C, 1.98 V (0.8033 V). Schematic operating points and mismatch runs of cmfb
+at sf and fs found four causes. The trim's 20 uA tail was used up at fs: xmja
+carried 19.2 to 20.6 uA and fell into triode. The 0.35 um lift resistors
+mismatched by 0.31% each, 0.63 mV of the 0.91 mV sigma at tt. The integrator's
+input error follows the steering pair's imbalance, because its gain is only
+about 150: on the extracted core at sf, -20 C the pair sat 88 mV off balance
+and sf stood 0.58 mV under sr, and at fs, 85 C it sat 42 mV the other way and sf
+stood 0.37 mV over. And the lift copy that xmkr returns from vcmref misses by
+12 to 33 nA, which the bench's 10 kohm source turns into 0.1 to 0.3 mV.
+
+The repair, in netlist/cmfb.spice and layout/cmfb.tcl:
+
+1. The steering pair's well sits on vdd, so the body effect lifts jt where the
+   pair's gates sit lowest, and xmja stays saturated at fs, 85 C.
+2. The lift resistors are 1.41 um strips, a quarter of the 0.35 um strip's
+   mismatch; the sense and replica resistors keep one width, since the poly's
+   width bias would shift their ratio between widths.
+3. xmi1 and xmi2 have 2560 um2 each, and xmkd and xmkr are 5 um wide, which
+   centres the output common mode between sf and fs.
+4. The trim tail is six bias units, 60 uA, and a fixed 14 uA sink, xmsk, takes
+   current off the vcmc diode, so the pair sits within about 40 mV of balance
+   at both skews and the integrator's input error stays under 0.3 mV.
+
+Three tries were dropped on the way: the integrator pair as a regular pfet
+(mean common mode 1.19 mV low at sf, -20 C, worse), doubled lift currents into
+half the resistance (no gain in sigma, and the centre moved), and pfets longer
+than 20 um, which leave the kit's model range. A sensitivity run of the
+schematic at sf, -20 C (1 mV on each gate in turn, 0.1% on each resistor,
+weighted by the kit's mismatch coefficients) put the remaining sigma at
+0.77 mV, of which the lift sources xmgp, xmgn and xmgr give 0.51 mV and the
+integrator pair and mirror 0.44 mV; both are near the kit's longest devices
+already.
+
+After the repair (op, extracted core, 30 samples, 3 sigma): tt 0.7986 to
+0.8021 V, sf at -20 C 0.7981 to 0.8018 V, fs at 85 C 0.7991 to 0.8024 V. The
+least Vds/Vdsat at those corners is 2.08, 1.74 and 1.79. Section 3 gives the
+other crossings.
+
+1.39 Settling cost of the wide lift resistors
+---------------------------------------------
+
+With the 1.41 um lift resistors, the step bench's settling at tt rose from
+266.4 to 307.0 ns (extracted core), and on the schematic from 187.8 to
+212.8 ns. Swapping the parts one at a time on the schematic placed all of it in
+the resistors' poly-to-substrate capacitance, seventeen times that of the
+0.35 um strips, which hangs on gp and gn and reaches the outputs through xcgp
+and xcgn. The wide strips were kept, since the settling row keeps 193 ns of
+margin at tt and the common-mode row at the skews has less than 1 mV.
+
 2. Open problems
 ================
 

@@ -15,8 +15,9 @@ foreach old [glob -nocomplain *.mag *.ext] {file delete $old}
 # Device sizes as in the schematic: total width (um), length (um), fingers.
 # A matched group shares one finger width and length, and every placement
 # follows from these lines. Finger counts are even, since two fingers share a
-# drain (xmit has one), twice xmjt's for xmet, 8 to 12 for xmda and xmdc, and
-# a multiple of four for the lift sources and the trim pair (rows in pairs).
+# drain (xmit has one), sixteen for xmet beside xmjt's 24, 8 to 12 for
+# xmda and xmdc, and a multiple of four for the lift sources and the trim pair
+# (rows in pairs).
 # Keep a finger under about 28 um wide, or its diffusion lies more than 15 um
 # from the ring's tap (latch-up rule LU.3); enlarge by fingers or length instead.
 set xmfp  {240    2     12}
@@ -31,37 +32,38 @@ set xmgr  {320    20    16}
 set xmgq  {320    20    16}
 set xmhp  {10     8     4}
 set xmhn  {10     8     4}
-set xmkd  {8      16    4}
-set xmkr  {8      16    4}
+set xmkd  {5      16    4}
+set xmkr  {5      16    4}
 set xmet  {160    2     16}
 set xmes  {80     1     8}
 set xmer  {80     1     8}
 set xmda  {80     4     8}
 set xmdc  {120    4     12}
 set xmit  {1      2     1}
-set xmi1  {80     16    4}
-set xmi2  {80     16    4}
+set xmi1  {160    16    8}
+set xmi2  {160    16    8}
 set xmm1  {16     20    4}
 set xmm2  {16     20    4}
-set xmjt  {80     2     8}
+set xmjt  {240    2     24}
 set xmja  {40     1     4}
 set xmjb  {40     1     4}
 set xmpd  {1      0.5   1}
+set xmsk  {56     4     4}
 
-# Passive sizes: resistor strip length (um) and strips of one snake body, MIM
-# side (um). Magic extracts a snake as one resistor whose length is the strips'
+# Passive sizes: resistor strip length (um), strips of one snake body and
+# strip width (um), MIM side (um). Magic extracts a snake as one resistor whose length is the strips'
 # sum less a little at the ends and bends, so the schematic carries the
 # extracted length. The kit's MIM generator stops at 30 um a side, so the
 # 31.5 um integrator capacitor is four units of half the side.
-set xrgp  {21.36  6}
-set xrgn  {21.36  6}
-set xrgr  {21.36  6}
-set xrgs  {21.36  6}
-set xrgt  {21.36  6}
-set xrgu  {21.36  6}
-set xrap  {20.31  10}
-set xran  {20.31  10}
-set xrsf  {20.95  24}
+set xrgp  {45.60  12    1.41}
+set xrgn  {45.60  12    1.41}
+set xrgr  {45.60  12    1.41}
+set xrgs  {45.60  12    1.41}
+set xrgt  {45.60  12    1.41}
+set xrgu  {45.60  12    1.41}
+set xrap  {20.31  10    0.35}
+set xran  {20.31  10    0.35}
+set xrsf  {20.95  24    0.35}
 set xcgp  11
 set xcgn  11
 set xcap  11
@@ -254,18 +256,21 @@ proc mos_row {name device w l fingers gates drains common ring x y} {
 # strips, so both ends sit at the bottom. The generator leaves a snake's end
 # contacts on local interconnect alone, so their contacts and metal1 are
 # painted here, as the generator draws them on a straight resistor.
-proc resistor {name strip strips end1 end2 x y} {
+proc resistor {name strip strips width end1 end2 x y} {
     box values [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $strip nx $strips snake 1 guard 1 viagl 80
+    set device sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
+    magic::gencell sky130::$device $name l $strip nx $strips snake 1 guard 1 viagl 80
     lassign [instance list abutment $name] x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
 
-    # end contacts, 2.16 um long, at the foot of the outer strips (0.83 um pitch)
-    set yb [expr {$cy - $strip / 2.0}]
+    # end contacts, 2.16 um long, 0.565 um above the cell's foot, at the foot
+    # of the outer strips (pitch: width and 0.48 um)
+    set pitch [expr {$width + 0.48}]
+    set yb [expr {$y1 + 0.565}]
     set yt [expr {$yb + 2.16}]
-    set xa [expr {$cx - ($strips - 1) / 2.0 * 0.83}]
-    set xb [expr {$cx + ($strips - 1) / 2.0 * 0.83}]
+    set xa [expr {$cx - ($strips - 1) / 2.0 * $pitch}]
+    set xb [expr {$cx + ($strips - 1) / 2.0 * $pitch}]
     foreach {xe net} [list $xa $end1 $xb $end2] {
         rect mcon [expr {$xe - 0.095}] [expr {$yb + 0.085}] [expr {$xe + 0.095}] [expr {$yt - 0.09}]
         rect metal1 [expr {$xe - 0.125}] [expr {$yb + 0.025}] [expr {$xe + 0.125}] [expr {$yt - 0.03}]
@@ -346,8 +351,15 @@ set b1 [mos_row xdiodes sky130_fd_pr__nfet_01v8 $w $l $fingers {A da C vcmc} {A 
 lassign $xmpd w l nf
 set b2 [mos_row xpull sky130_fd_pr__nfet_01v8 $w $l {P} {P pd} {P vcmc} vss vss \
     [expr {[lindex $b1 2] + $well_gap}] $cursor]
-set cursor [expr {max([lindex $b1 3], [lindex $b2 3])}]
-channel diodes_g {da vcmc pd}
+
+# fixed sink on vcmc, beside the pull
+lassign $xmsk w l nf
+set fingers [paired [lrepeat [expr {$nf / 2}] K]]
+holds $fingers K xmsk
+set b3 [mos_row xsink sky130_fd_pr__nfet_01v8 [expr {double($w) / $nf}] $l $fingers {K vbf} {K vcmc} vss vss \
+    [expr {[lindex $b2 2] + $well_gap}] $cursor]
+set cursor [expr {max([lindex $b1 3], [lindex $b2 3], [lindex $b3 3])}]
+channel diodes_g {da vcmc pd vbf}
 
 # trim mirror, common centroid
 lassign [group xmm1 xmm2] w l
@@ -372,7 +384,7 @@ channel return_g {dq}
 # tail sources of the amplifier and the steering pair, and the trim tail
 channel tails_s {vdd ea jt it}
 lassign [group xmet xmjt] w l
-set fingers [paired [mirrored {E J E} [expr {[lindex $xmjt 2] / 2}]]]
+set fingers [paired [mirrored {J E J J E J E J J E} 2]]
 holds $fingers E xmet
 holds $fingers J xmjt
 set b1 [mos_row xtails sky130_fd_pr__pfet_01v8 $w $l $fingers {E vbp J vbp} {E ea J jt} vdd vdd $x0 $cursor]
@@ -383,7 +395,7 @@ set cursor [expr {max([lindex $b1 3], [lindex $b2 3])}]
 channel tails_g {vbp}
 
 # error amplifier and steering pair, each in its own n-well
-channel amplifiers_s {vss ea da vcmc jt}
+channel amplifiers_s {vss vdd ea da vcmc jt}
 lassign [group xmes xmer] w l
 set fingers [paired [mirrored {S R} [expr {[lindex $xmes 2] / 2}]]]
 holds $fingers S xmes
@@ -393,7 +405,7 @@ lassign [group xmja xmjb] w l
 set fingers [paired [mirrored {A B} [expr {[lindex $xmja 2] / 2}]]]
 holds $fingers A xmja
 holds $fingers B xmjb
-set b2 [mos_row xsteer_pair sky130_fd_pr__pfet_01v8_lvt $w $l $fingers {A vi B dm} {A vcmc B vss} jt jt \
+set b2 [mos_row xsteer_pair sky130_fd_pr__pfet_01v8_lvt $w $l $fingers {A vi B dm} {A vcmc B vss} jt vdd \
     [expr {[lindex $b1 2] + $well_gap}] $cursor]
 set cursor [expr {max([lindex $b1 3], [lindex $b2 3])}]
 channel amplifiers_g {sc sr vi dm}
@@ -505,8 +517,8 @@ set x $x0
 set tops {}
 foreach {name end1 end2} {xrgr gr vcmref xrgp gp vop xrgs gr vcmref xrgt gr vcmref xrgn gn von xrgu gr vcmref
                           xrap sp sc xran sn sc xrsf sc sf} {
-    lassign [set $name] strip strips
-    set b [resistor $name $strip $strips $end1 $end2 $x $cursor]
+    lassign [set $name] strip strips width
+    set b [resistor $name $strip $strips $width $end1 $end2 $x $cursor]
     set x [expr {[lindex $b 2] + 1.5}]
     lappend tops [lindex $b 3]
 }

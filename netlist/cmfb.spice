@@ -12,19 +12,19 @@
 xmgp  gp     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     l=20     w=80     nf=4  ad=11.6  as=11.6  pd=81.16  ps=81.16  $ 1.8 uA, 1600 um2 because its mismatch moves the lift one to one; four fingers of 20 um for the lift array
 xmgn  gn     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     l=20     w=80     nf=4  ad=11.6  as=11.6  pd=81.16  ps=81.16  $ same as xmgp
 xmgr  gr     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     l=20     w=320    nf=16 ad=46.4  as=46.4  pd=324.64 ps=324.64  $ four units of xmgp into four resistors, for matching; sixteen fingers of 20 um for the lift array
-xrgp  gp     vop    vss           sky130_fd_pr__res_high_po   l=124.65 w=0.35                                            $ 125 kohm, 0.22 V lift; one snake of 6 strips, l as extracted
-xrgn  gn     von    vss           sky130_fd_pr__res_high_po   l=124.65 w=0.35                                            $ same as xrgp
-xrgr  gr     vcmref vss           sky130_fd_pr__res_high_po   l=124.65 w=0.35                                            $ same as xrgp
-xrgs  gr     vcmref vss           sky130_fd_pr__res_high_po   l=124.65 w=0.35                                            $ same as xrgp, beside xrgr
-xrgt  gr     vcmref vss           sky130_fd_pr__res_high_po   l=124.65 w=0.35                                            $ same as xrgp, beside xrgr
-xrgu  gr     vcmref vss           sky130_fd_pr__res_high_po   l=124.65 w=0.35                                            $ same as xrgp, beside xrgr
+xrgp  gp     vop    vss           sky130_fd_pr__res_high_po   l=538.17 w=1.41                                            $ 125 kohm, 0.22 V lift; 1.41 um wide for a quarter of the 0.35 um strip's mismatch; one snake of 12 strips, l as extracted
+xrgn  gn     von    vss           sky130_fd_pr__res_high_po   l=538.17 w=1.41                                            $ same as xrgp
+xrgr  gr     vcmref vss           sky130_fd_pr__res_high_po   l=538.17 w=1.41                                            $ same as xrgp
+xrgs  gr     vcmref vss           sky130_fd_pr__res_high_po   l=538.17 w=1.41                                            $ same as xrgp, beside xrgr
+xrgt  gr     vcmref vss           sky130_fd_pr__res_high_po   l=538.17 w=1.41                                            $ same as xrgp, beside xrgr
+xrgu  gr     vcmref vss           sky130_fd_pr__res_high_po   l=538.17 w=1.41                                            $ same as xrgp, beside xrgr
 xcgp  gp     vop                  sky130_fd_pr__cap_mim_m3_1  l=11     w=11                                              $ 0.25 pF bypass
 xcgn  gn     von                  sky130_fd_pr__cap_mim_m3_1  l=11     w=11                                              $ same as xcgp
 xmhp  vop    vbf    vss    vss    sky130_fd_pr__nfet_01v8     l=8      w=10     nf=4  ad=1.45  as=1.45  pd=11.16  ps=11.16  $ returns xmgp's current, 80 um2 since its noise lands on the output; four fingers for a common centroid
 xmhn  von    vbf    vss    vss    sky130_fd_pr__nfet_01v8     l=8      w=10     nf=4  ad=1.45  as=1.45  pd=11.16  ps=11.16  $ same as xmhp
 xmgq  dq     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     l=20     w=320    nf=16 ad=46.4  as=46.4  pd=324.64 ps=324.64  $ copy of xmgr's current; sixteen fingers of 20 um for the lift array
-xmkd  dq     dq     vss    vss    sky130_fd_pr__nfet_01v8     l=16     w=8      nf=4  ad=1.16  as=1.74  pd=9.16   ps=13.74  $ strong inversion puts dq near gr, so xmgq matches xmgr
-xmkr  vcmref dq     vss    vss    sky130_fd_pr__nfet_01v8     l=16     w=8      nf=4  ad=1.16  as=1.74  pd=9.16   ps=13.74  $ returns xmgr's current from vcmref
+xmkd  dq     dq     vss    vss    sky130_fd_pr__nfet_01v8     l=16     w=5      nf=4  ad=0.725 as=1.088 pd=6.16   ps=9.24   $ strong inversion puts dq near gr, so xmgq matches xmgr; 5 um centres the output common mode between sf and fs, for 13 nA out of vcmref at tt
+xmkr  vcmref dq     vss    vss    sky130_fd_pr__nfet_01v8     l=16     w=5      nf=4  ad=0.725 as=1.088 pd=6.16   ps=9.24   $ returns xmgr's current from vcmref
 
 * sense followers
 xmfp  vdd    gp     sp     sp     sky130_fd_pr__nfet_01v8_lvt l=2      w=240    nf=12 ad=34.8  as=40.6  pd=243.48 ps=284.06  $ 10 uA in weak inversion for the least Vgs, 480 um2 for matching; fingers of 20 um to keep the pocket short
@@ -54,21 +54,27 @@ xmdc  vcmc   vcmc   vss    vss    sky130_fd_pr__nfet_01v8     l=4      w=120    
 
 * integrating trim
 * A slow second path integrates the same error on xcti and steers up to
-* 20 uA into the vcmc diode. It removes the static common-mode error that the
+* 60 uA into the vcmc diode. It removes the static common-mode error that the
 * fast path leaves; its 0.25 uA tail and 2 pF keep it far slower than the
-* fast path. The steering pair compares vi with dm, so the integrator rests
+* fast path. The integrator's input error grows with the pair's imbalance,
+* so xmsk takes a fixed 14 uA from the vcmc diode and the pair sits near
+* balance at both process skews. The steering pair compares vi with dm, so the integrator rests
 * with its mirror balanced. xmi1 reads sc through 0.5 Mohm, because its large
 * gate on sc itself put a pole in the fast path and took 20 degrees of margin.
+* The steering pair's well sits on vdd, not jt: the body effect lifts jt most
+* where the pair's gates sit lowest (fast PMOS, 85 C), so xmja stays saturated
+* there without starving xmjt at 1.62 V.
 xmit  it     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     l=2      w=1      nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58  $ a fortieth of a bias unit, 0.25 uA, for low gm
 xrsf  sc     sf     vss           sky130_fd_pr__res_high_po   l=501.63 w=0.35                                            $ 0.5 Mohm keeps xmi1's gate off the fast path's sc; one snake of 24 strips, l as extracted
-xmi1  vi     sf     it     it     sky130_fd_pr__pfet_01v8_lvt l=16     w=80     nf=4  ad=11.6  as=11.6  pd=81.16  ps=81.16   $ 1280 um2, because its offset moves the common mode one to one; fingers of 20 um in two rows for a common centroid
-xmi2  dm     sr     it     it     sky130_fd_pr__pfet_01v8_lvt l=16     w=80     nf=4  ad=11.6  as=11.6  pd=81.16  ps=81.16   $ same as xmi1
+xmi1  vi     sf     it     it     sky130_fd_pr__pfet_01v8_lvt l=16     w=160    nf=8  ad=23.2  as=26.1  pd=164.64 ps=185.22  $ 2560 um2, because its offset moves the common mode one to one; fingers of 20 um in two rows for a common centroid
+xmi2  dm     sr     it     it     sky130_fd_pr__pfet_01v8_lvt l=16     w=160    nf=8  ad=23.2  as=26.1  pd=164.64 ps=185.22  $ same as xmi1
 xmm2  dm     dm     vss    vss    sky130_fd_pr__nfet_01v8     l=20     w=16     nf=4  ad=2.32  as=2.32  pd=17.16  ps=17.16  $ mirror diode, 320 um2 for matching, weak inversion keeps dm low; four fingers for a common centroid
 xmm1  vi     dm     vss    vss    sky130_fd_pr__nfet_01v8     l=20     w=16     nf=4  ad=2.32  as=2.32  pd=17.16  ps=17.16  $ same as xmm2
 xcti  vi     vss                  sky130_fd_pr__cap_mim_m3_1  l=31.5   w=31.5                                            $ 2 pF integrator
-xmjt  jt     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     l=2      w=80     nf=8  ad=11.6  as=14.5  pd=82.32  ps=102.9  $ 2 bias units, 20 uA steering range
-xmja  vcmc   vi     jt     jt     sky130_fd_pr__pfet_01v8_lvt l=1      w=40     nf=4  ad=5.8   as=5.8   pd=41.16  ps=41.16  $ lvt for headroom under gates near 0.65 V; four fingers for a common centroid
-xmjb  vss    dm     jt     jt     sky130_fd_pr__pfet_01v8_lvt l=1      w=40     nf=4  ad=5.8   as=5.8   pd=41.16  ps=41.16  $ same as xmja
+xmjt  jt     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     l=2      w=240    nf=24 ad=34.8  as=37.7  pd=246.96 ps=267.54 $ 6 bias units, 60 uA, so the pair steers near balance at sf and fs
+xmja  vcmc   vi     jt     vdd    sky130_fd_pr__pfet_01v8_lvt l=1      w=40     nf=4  ad=5.8   as=5.8   pd=41.16  ps=41.16  $ lvt for headroom under gates near 0.65 V; four fingers for a common centroid
+xmjb  vss    dm     jt     vdd    sky130_fd_pr__pfet_01v8_lvt l=1      w=40     nf=4  ad=5.8   as=5.8   pd=41.16  ps=41.16  $ same as xmja
+xmsk  vcmc   vbf    vss    vss    sky130_fd_pr__nfet_01v8     l=4      w=56     nf=4  ad=8.12  as=12.18 pd=57.16  ps=85.74  $ 14 uA off the vcmc diode puts the trim's centre where sf and fs need it
 
 * power-down pull
 xmpd  vcmc   pd     vss    vss    sky130_fd_pr__nfet_01v8     l=0.5    w=1      nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58  $ holds the controlled sinks off; small, and long enough for the drawn strips to take their vias

@@ -1,25 +1,27 @@
 # Doofold
 
-Doofold is a fully differential ADC driver for the SAR converter of a wearable ECG and PPG chip. It is a continuous-time capacitive amplifier with a closed-loop gain of 4, built around a PMOS-input folded-cascode OTA on SKY130 1.8 V devices, and runs from 1.62 to 1.98 V over -20 to 85 C. Each output drives a 2 pF sampling capacitor. A continuous-time common-mode loop holds both outputs and the OTA inputs at 0.8 V.
+Doofold is a fully differential ADC driver for the SAR converter of a wearable ECG and PPG chip. It is a continuous-time capacitive amplifier with a closed-loop gain of 4, built around a PMOS-input folded-cascode OTA on SKY130 1.8 V devices, and runs from 1.62 to 1.98 V over -20 to 85 C. Each output drives a 2 pF sampling capacitor. A continuous-time common-mode loop holds both outputs and the OTA inputs at 0.8 V. Two modes go beyond the specification: a power-down input for a front end that runs in bursts, and a gain code that sets a closed-loop gain of 4, 3, 2 or 1 for input ranges up to 1.4 V differential.
 
 ## 1. Block diagram
 
 Each input charges the summing node that feeds the OTA's inverting side, and the feedback closes from the opposite output.
 
 ```
-                     Cf 0.5 pF || pseudo-resistor
-                 +--------||--/\/\--------+
-                 |                        |
- inp --1k---||---+-- sump --> vin  vop ---+---> outn ---| 2 pF
-            Cin 2 pF          fc_ota
- inn --1k---||---+-- sumn --> vip  von ---+---> outp ---| 2 pF
-                 |                        |
-                 +--------||--/\/\--------+
+                           Cf 0.5 pF || pseudo-resistor
+                       +--------||--/\/\--------+
+                       |                        |
+ inp --1k--+--||-------+-- sump --> vin  vop ---+---> outn ---| 2 pF
+           +--o/o--||--+  0.5 pF units          |
+            gain banks    fc_ota                |
+ inn --1k--+--||-------+-- sumn --> vip  von ---+---> outp ---| 2 pF
+           +--o/o--||--+                        |
+                       +--------||--/\/\--------+
                                 vcmc ^      outp, outn
                                      |         v
-            vcmref 0.8 V -------> [        cmfb        ]
+            vcmref 0.8 V -------> [        cmfb        ] <-- pd
  iref 10 uA --> [ bias_gen ] --> vbp vbpc vbnc vbn vbf
- rst ---------> [          ] --> pup --> reset paths in feedback
+ rst, pd -----> [          ] --> pup --> reset paths in feedback
+ gain1, gain0, pd ---------------------> gain banks, output pulls in feedback
 ```
 
 The blocks are hand-written SPICE subcircuits, one a file, listed below.
@@ -46,6 +48,8 @@ The top level has the ports below, in this order.
 | vcmref | input | 0.8 V common-mode reference, high impedance |
 | iref | input | 10 uA reference current into the driver |
 | rst | input | Reset, active high, 1.8 V CMOS from the chip's logic |
+| pd | input | Power-down, active high, 1.8 V CMOS |
+| gain0, gain1 | input | Gain code, 1.8 V CMOS, written gain1 gain0: 00 gives 4, 01 gives 3, 10 gives 2 and 11 gives 1 |
 
 While rst is high, and for about 10 us after it falls, each summing node is joined to the output it feeds back from through about 0.5 Mohm, so the OTA sits in unity DC feedback and each feedback capacitor is emptied. The same pulse follows power-up by itself when the supply rises within about 10 us. The user releases the driver in this order:
 
