@@ -30,19 +30,21 @@ opposite output.
 
 ::
 
-                      Cf 0.5 pF || pseudo-resistor || reset path
-                  +--------||--/\/\--------+
-                  |                        |
-  inp --1k---||---+-- sump --> vin  vop ---+---> outn ---| 2 pF
-             Cin 2 pF          fc_ota
-  inn --1k---||---+-- sumn --> vip  von ---+---> outp ---| 2 pF
-                  |                        |
-                  +--------||--/\/\--------+
+                            Cf 0.5 pF || pseudo-resistor || reset path
+                        +--------||--/\/\--------+
+                        |                        |
+  inp --1k--+--||-------+-- sump --> vin  vop ---+---> outn ---| 2 pF
+            +--o/o--||--+  0.5 pF units          |
+             gain banks    fc_ota                |
+  inn --1k--+--||-------+-- sumn --> vip  von ---+---> outp ---| 2 pF
+            +--o/o--||--+                        |
+                        +--------||--/\/\--------+
                                  vcmc ^      outp, outn
                                       |         v
-             vcmref 0.8 V -------> [        cmfb        ]
+             vcmref 0.8 V -------> [        cmfb        ] <-- pd
   iref 10 uA --> [ bias_gen ] --> vbp vbpc vbnc vbn vbf
-  rst ---------> [          ] --> pup --> reset paths
+  rst, pd -----> [          ] --> pup --> reset paths in feedback
+  gain1, gain0, pd ---------------------> gain banks, output pulls in feedback
 
 The blocks and their views are listed below. fc_ota and cmfb are drawn; bias_gen
 and the feedback network stay schematic, as the specification allows for the
@@ -60,14 +62,17 @@ capacitors and pseudo-resistors.
        PMOS loads
    * - cmfb
      - netlist/cmfb.spice, layout/cmfb.tcl
-     - Lifted sense followers, replica, error amplifier, integrating trim
+     - Lifted sense followers, replica, error amplifier, integrating trim,
+       power-down pull on vcmc
    * - bias_gen
      - netlist/bias_gen.spice
-     - Wide-swing cascode bias, power-up and reset timer
+     - Wide-swing cascode bias, power-up and reset timer, power-down
+       shunts and the wake assist on vbp
    * - feedback
      - netlist/feedback.spice
      - Input, feedback and feed-forward MIM capacitors, pseudo-resistors,
-       reset paths
+       reset paths, gain banks with their transmission gates, power-down
+       output pulls
    * - OTA model
      - model/doofold_ota.va
      - Verilog-A model of fc_ota, cmfb and bias_gen together
@@ -104,6 +109,13 @@ The top level, netlist/doofold.spice, has the ports below in this order.
    * - rst
      - input
      - Reset, active high, 1.8 V CMOS from the chip's logic
+   * - pd
+     - input
+     - Power-down, active high, 1.8 V CMOS from the chip's logic
+   * - gain0, gain1
+     - input
+     - Gain code, 1.8 V CMOS, written gain1 gain0: 00 gives a gain of 4, 01
+       of 3, 10 of 2 and 11 of 1
 
 4. Operating conditions
 =======================
@@ -349,7 +361,94 @@ A supply that rises within about 10 us needs no rst: the driver is ready 11.8
 to 15.5 us after VDD reaches 90% (startup, every corner). The reset stores the
 differential input present when pup falls as the output's zero.
 
-8. Model
+8. Modes
+========
+
+Two modes go beyond the specification: power-down, for a front end that runs
+in bursts, and a gain code for input ranges up to 1.4 V differential. Both
+inputs are 1.8 V CMOS from the chip's logic; every locked row was measured with
+pd, gain0 and gain1 low, each from its own source through 1 kohm.
+
+8.1 Power-down
+--------------
+
+With pd high, bias_gen shunts the reference to vss, pulls vbp and vbpc to vdd
+and vbn, vbnc and vbf to vss, and empties the timer capacitor; cmfb pulls vcmc
+to vss; the feedback network pulls both outputs to vss through small nfets.
+Nothing touches a summing node, so the summing nodes float while pd is high,
+and the reset that ends every wake restores them. When pd falls, a wake assist
+sinks about 100 uA from vbp while vbp sits near vdd and lets go above vbp's
+final value, the bias forms, and the timer holds the reset pulse pup for about
+10 us. The table gives the power_down bench: start-up as in the startup bench,
+pd high from 30 to 48 us, the input common mode moved up by 0.2 V and back
+while pd is high, the supply current from vdd averaged over a late window of
+the transient with pd high, and the time from the fall of pd until the driver
+is ready by the startup bench's test (@@RUN_PD@@).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit (own row)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+@@PD_TABLE@@
+
+Three rules go with pd:
+
+1. Hold the stage ahead idle when pd falls. The wake ends in a reset, which
+   stores the differential input present when pup falls as the output's zero,
+   as rst does; a pd glitch starts the same reset.
+2. Turn iref off with pd. If the reference stays on, its 10 uA flows through
+   the shunt to vss, ten times the 1 uA of the power-down row. The bench keeps
+   the reference on from its own source and counts the current from vdd only.
+3. The inputs may move while pd is high: the bench moves them by 0.2 V, and the
+   wake's reset restores the summing nodes.
+
+8.2 Gain code
+-------------
+
+Each input side has one fixed 0.5 pF unit, a bank of one unit that is on while
+gain0 is low and a bank of two that is on while gain1 is low, so
+n = 1 + (1 - gain0) + 2 (1 - gain1) units are active and the gain is n/4 of
+the gain at code 00. An off unit's input plate goes to vss. Each bank gate is a
+transmission gate of nfet_01v8_lvt and pfet_01v8_lvt, 100 um in 10 fingers, on
+at code 00. The table gives each code's gain from the step_gain bench (the
+full-scale step of 1.4/n V differential, which takes the output from about
+-0.7 to +0.7 V), with the step bench's source, loads and ripple, and the
+input-referred noise from 10 Hz to 100 kHz from the noise bench, both on the
+extracted core (@@RUN_GAIN@@).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code (gain1 gain0)
+     - Active units
+     - Full-scale input (V differential)
+     - Gain, tt (V/V)
+     - Ratio to code 00, worst of five corners
+     - Settling to 0.1%, worst (ns)
+     - Noise, tt (uVrms)
+     - Noise, ff_hot (uVrms)
+@@GAIN_TABLE@@
+
+The own rows hold each ratio within 1% of n/4, the settling at 500 ns or less
+and each output within 0.45 to 1.15 V at every corner; the bank gates measure
+@@TGATE@@ ohm at most over 0.45 to 1.15 V (tgate bench, against 200 ohm).
+
+Change the code only while rst is high, and release rst as for a start-up. A
+code change moves charge between the input units and the summing nodes that
+nothing but the Tohm pseudo-resistors can remove. In a transient of the driver at tt
+(extracted core, the op bench's circuit with the code switched at 2 us and rst
+low), a change from 00 to 11 took the summing nodes from 0.80 to 0.33 V within
+10 us, and they still sat there 400 us later; a change from 11 to 00 took them
+to 1.27 V and held them there, while the output common mode swung between 0.76
+and 0.87 V at the edge before it returned to 0.80 V.
+
+9. Model
 ========
 
 model/doofold_ota.va stands for fc_ota, cmfb and bias_gen with the ports vdd,
@@ -472,8 +571,8 @@ model's gain compression towards the swing limits, fitted from the OTA's gain
 with its outputs held at 0.45 and 1.15 V; the pseudo-resistors and reset paths
 are transistors in that run.
 
-9. Layout and area
-==================
+10. Layout and area
+===================
 
 fc_ota and cmfb are drawn by one Magic Tcl script each from the kit's device
 generators (layout/fc_ota.tcl, layout/cmfb.tcl). fc_ota has a two-row
@@ -507,7 +606,7 @@ drawn; their devices, capacitors and resistors cover 8100 um2 by their netlist
 sizes, so the driver's area is estimated at 0.13 to 0.15 mm2 with spacing and
 wiring. The pictures are doc/fc_ota_layout.png and doc/cmfb_layout.png.
 
-10. Sizing
+11. Sizing
 ==========
 
 sizing/size.py (`make sizing`) sweeps the kit's devices at the five corners and
@@ -541,7 +640,7 @@ corner on the schematic. The design departs from that starting point as follows.
        falls from 150 MHz to 31 to 45 MHz, which settles the step in 337 ns
        or less
 
-11. Plots
+12. Plots
 =========
 
 doc/plots.py (`make plots`) makes the plots below from `signoff sim` runs at tt
@@ -564,7 +663,7 @@ with the extracted core; its banner names the runs.
    * - doc/fc_ota_layout.png, doc/cmfb_layout.png
      - The drawn blocks
 
-12. Verification
+13. Verification
 ================
 
 The whole sign-off (signoff/doofold.toml, signoff/fc_ota.toml,

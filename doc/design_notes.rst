@@ -436,18 +436,31 @@ margin at tt and the common-mode row at the skews has less than 1 mV.
 2. Open problems
 ================
 
-None are open: every row of the specification, the drawn blocks, the model,
-the sizing script and the datasheet are built, and their figures are in the
-README and the datasheet.
+Every row of the specification and every own row of the modes is met, and the
+parts of the plan's revision 4 that belong to power-down, the gain code and
+the skew and reference repairs are built. One finding of the review of
+revision 4 is open: the n-well diodes on the summing nodes (design review,
+finding 35) are in no run yet. It belongs to the drawing of bias_gen and the
+feedback network, which will carry each well with its drawn area.
 
 3. Crossings
 ============
 
-`make crossings` ran the op and step benches once at six crossings of the
-specification's ranges, with fc_ota and cmfb extracted and the supply ripple on
-the step. It was run again after the vbn branch grew to 120 uA (1.30), and the
-figures below are from that run. Each row below is the worst of the op and step rows there; every
-row held, and no case needed a mend.
+`make crossings` runs crossings/crossings.toml and
+crossings/reference.toml outside CI, with fc_ota and cmfb extracted, bias_gen
+and the feedback network from their schematics, and the supply ripple on the
+step. The figures below are from its last run, after the trim repair (1.38).
+
+3.1 Range crossings and process skews
+-------------------------------------
+
+The op and step benches ran at six crossings of the specification's supply,
+temperature and passive ranges and at the sf and fs skews at both temperature
+ends, sf with the slow corner's supply and passives and fs with the fast
+corner's. The op bench's output common mode ran over 30 mismatch samples at
+each. Every row of both benches held at every one of the ten, own rows
+included, and the configuration ended in SIGNOFF PASS. The table gives each
+crossing's figures.
 
 .. list-table::
    :header-rows: 1
@@ -457,37 +470,128 @@ row held, and no case needed a mend.
      - Settling (ns)
      - Lowest output (V)
      - Highest output (V)
+     - Common mode at rest (V)
+     - Common mode, 3 sigma (V)
+     - Least Vds/Vdsat
    * - ff, 85 C, 1.62 V
      - 3.9634
-     - 273
-     - 0.4525
-     - 1.1473
+     - 301
+     - 0.4527
+     - 1.1474
+     - 0.8001
+     - 0.7985 to 0.8018
+     - 1.86
    * - ss, -20 C, 1.98 V
      - 3.9676
-     - 267
-     - 0.4525
-     - 1.1481
+     - 320
+     - 0.4526
+     - 1.1490
+     - 0.8003
+     - 0.7986 to 0.8023
+     - 2.12
    * - ss, -20 C, 1.62 V, low passives
      - 3.9659
-     - 231
-     - 0.4521
-     - 1.1477
+     - 266
+     - 0.4524
+     - 1.1479
+     - 0.8004
+     - 0.7988 to 0.8023
+     - 1.92
    * - ss, 85 C, 1.62 V, low passives
      - 3.9647
-     - 256
-     - 0.4524
-     - 1.1474
+     - 295
+     - 0.4527
+     - 1.1476
+     - 0.8004
+     - 0.7988 to 0.8021
+     - 1.76
    * - ff, -20 C, 1.98 V, high passives
      - 3.9666
-     - 282
-     - 0.4523
-     - 1.1477
+     - 327
+     - 0.4525
+     - 1.1488
+     - 0.8000
+     - 0.7983 to 0.8021
+     - 2.13
    * - ff, 85 C, 1.98 V, high passives
      - 3.9653
-     - 312
+     - 361
+     - 0.4526
+     - 1.1481
+     - 0.8000
+     - 0.7984 to 0.8019
+     - 1.82
+   * - sf, -20 C, 1.62 V, high passives
+     - 3.9670
+     - 356
+     - 0.4523
+     - 1.1488
+     - 0.7997
+     - 0.7981 to 0.8018
+     - 1.74
+   * - sf, 85 C, 1.62 V, high passives
+     - 3.9659
+     - 402
+     - 0.4531
+     - 1.1491
+     - 0.7998
+     - 0.7982 to 0.8016
+     - 1.78
+   * - fs, -20 C, 1.98 V, low passives
+     - 3.9654
+     - 254
      - 0.4524
-     - 1.1473
+     - 1.1484
+     - 0.8007
+     - 0.7992 to 0.8025
+     - 2.03
+   * - fs, 85 C, 1.98 V, low passives
+     - 3.9638
+     - 279
+     - 0.4526
+     - 1.1475
+     - 0.8007
+     - 0.7991 to 0.8024
+     - 1.79
 
-Over the six crossings the least Vds/Vdsat was 1.67 (ff, 85 C, 1.98 V, high
-passives), the fold ratio 1.934 to 1.947, the output common mode at rest 0.7998
-to 0.8002 V and the summing nodes within 0.09 mV of it.
+Over the ten crossings the fold ratio was 1.932 to 1.949 and the summing nodes
+sat within 0.27 mV of the output common mode. The slowest settling, 402 ns at
+sf, 85 C, is the wide lift resistors' cost (1.39). The common mode over
+mismatch keeps 0.45 mV to its row at fs, -20 C, the least margin of the run.
+Before the repair the same run missed that row at sf and fs at both
+temperatures and at ss, -20 C, 1.98 V (1.38).
+
+3.2 Reference moved
+-------------------
+
+The step bench ran at ss_cold and ff_hot with the reference at 9 and 11 uA,
+10% under and over its 10 uA. Every step row held, and the configuration ended
+in SIGNOFF PASS. The table gives the worst figure of each row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner and reference
+   * - Closed-loop gain
+     - 3.96 to 4.04 V/V
+     - 3.9637 V/V
+     - ff_hot, 11 uA
+   * - Settling to 0.1%
+     - at most 500 ns
+     - 361 ns
+     - ss_cold, 9 uA
+   * - Lowest output during the step
+     - at least 0.45 V
+     - 0.4520 V
+     - ff_hot, 9 uA
+   * - Highest output during the step
+     - at most 1.15 V
+     - 1.1498 V
+     - ss_cold, 11 uA
+
+The highest output keeps 0.18 mV to its limit at ss_cold with 11 uA, the
+thinnest margin of any row; a reference beyond 11 uA is outside the range over
+which the rows were measured.

@@ -14,7 +14,9 @@ three cases. The plan was fixed after the first review. The first cut was then
 read again as a designer would and run outside CI (section 4), and revision 3
 of the plan had its own review (section 5). The finished design was read
 once more against the budgets and the last run's report (section 6). The
-results below come from the last whole sign-off run at the five corners, with
+drawn driver was then run at the process skews and with the reference moved,
+and the plan's revision 4, which adds power-down and a gain code, had its own
+review (section 7). The results below come from the last whole sign-off run at the five corners, with
 fc_ota and cmfb extracted from their layouts and bias_gen and feedback from
 their schematics.
 
@@ -363,3 +365,137 @@ finding with its fix and result.
      - vbn branch raised from 80 to 120 uA (design notes, 1.30)
      - psrr bench at every corner with 30 samples: 20.5 dB worst
        (ss_cold); swing rows met with 1.0 mV or more
+
+7. Review of the drawn driver and of revision 4
+===============================================
+
+The driver with fc_ota and cmfb drawn was run outside CI at the sf and fs
+skews at both temperature ends, with the reference current moved and with the
+model bench's logs read (findings 30 to 32). Revision 4 of the plan, which adds
+power-down and the gain code, was then reviewed by one reviewer who had no part
+in it, by hand and with single-device operating points (findings 33 to 43).
+The table gives each finding with its severity, the fix or the reason for none,
+and the test or run that covers it with its result. Results marked CI come from
+the last whole sign-off run at the five corners; the crossings and reference
+runs are `make crossings`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 30 30
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 30
+     - The common-mode trim runs out of range at the fs skew
+     - xmja at Vds/Vdsat 0.47 at fs, 85 C; output common mode over 30
+       samples outside 0.797 to 0.803 V at sf and fs at both temperatures
+       and at ss, -20 C, 1.98 V
+     - serious
+     - Steering well on vdd, 60 uA trim tail with a fixed 14 uA sink on
+       vcmc, 1.41 um lift resistors, larger integrator pair (design notes,
+       1.38)
+     - Crossings at sf and fs, both temperatures, op with 30 samples: 0.7981 to 0.8018 V (sf, -20 C) and 0.7991 to
+       0.8025 V (fs, -20 C, worst); least Vds/Vdsat 1.74 (sf, -20 C); every
+       op and step row met at all ten crossings (design notes, section 3)
+   * - 31
+     - Rows depend on an exact reference
+     - outp 1.1507 V at ss_cold with the reference at 12 uA
+     - serious
+     - No change to the circuit: every step row holds at 9 and 11 uA. The
+       datasheet states that range as the one over which the rows were
+       measured to hold
+     - Reference run, step at ss_cold and ff_hot at 9 and 11 uA: every row met; highest output 1.1498 V (ss_cold,
+       11 uA), lowest 0.4520 V (ff_hot, 9 uA), settling 361 ns at most
+   * - 32
+     - The model bench starts from a transient operating point
+     - "Transient op started" at tt and ss_hot in the model step and sine
+       runs
+     - minor
+     - Model states held about a 1 V reference inside the model (design
+       notes, 1.32)
+     - Model bench logs of the last CI run read for the message: @@X32@@
+   * - 33
+     - Wake after pd has no margin
+     - About 58 pC on vbp from the 10 uA reference: 19.9 us against 20 us at
+       ss_cold by hand; 19.2 us measured before the fix
+     - serious
+     - Wake assist of about 100 uA on vbp, released above vbp's final value
+       (design notes, 1.33)
+     - Own row wake, power_down at every corner (CI): @@X33@@
+   * - 34
+     - Inter-block wire loads would vanish once all blocks are drawn
+     - With every leaf drawn, the top level's nets would carry no wire
+     - serious
+     - None in this revision: bias_gen and feedback stay schematic, so
+       netlist/wire_loads.spice keeps every net between blocks. The drawing
+       of those blocks must keep the nets between blocks in that file
+     - Read of netlist/wire_loads.spice and the configurations: every net
+       between blocks is there
+   * - 35
+     - n-well diodes on the summing nodes are in no run
+     - About 0.085 pA at 85 C for a 5 um2 well, a third of the stack's
+       0.26 pA
+     - serious
+     - Open: belongs to the drawing of bias_gen and feedback, the next
+       piece of work
+     - Open
+   * - 36
+     - Gain code bit order
+     - Read in port order, code 01 gives 2 units
+     - minor
+     - Codes written gain1 gain0; active units n = 1 + (1 - gain0) +
+       2 (1 - gain1)
+     - step_gain at every corner (CI) and the planted fault bank_bit_swap
+       (bank of two driven from gain0): @@X36@@
+   * - 37
+     - Gain targets read against the wrong ratio
+     - 4, 3, 2 and 1 times the ratio would give 11.9, 7.96 and 3.98
+     - minor
+     - Each code's gain is n/4 of the gain at code 00 in the same run
+     - Own rows gain_ratio_01, _10 and _11 at every corner (CI): @@X37@@
+   * - 38
+     - Full-scale step at code 01
+     - 0.467 V takes 0.5 mV of the swing margin
+     - minor
+     - 0.4667 V
+     - step_gain bench; own rows swing_low_gain and swing_high_gain (CI):
+       @@X38@@
+   * - 39
+     - The bank gates are on at code 00
+     - The gates are in series with three of four input units there
+     - minor
+     - Every bench ties pd, gain0 and gain1 low, each from its own 1.8 V
+       source through 1 kohm; the locked rows run with the gates on
+     - Every locked row at every corner (CI): met
+   * - 40
+     - Gate size
+     - A 10 um lvt pair measures 1.75 kohm at 0.9 V at ss_cold
+     - minor
+     - Gates of 100 um nfet_01v8_lvt and pfet_01v8_lvt in 10 fingers
+       (design notes, 1.35)
+     - Own row tgate at every corner (CI): @@X40@@
+   * - 41
+     - Summing nodes float in power-down
+     - With the outputs at 0 V the reset switches have no gate drive
+     - minor
+     - The wake's reset restores the nodes
+     - power_down bench moves the inputs by 0.2 V and back during
+       power-down; wake row met at every corner (CI)
+   * - 42
+     - A pd glitch stores the input as a reset does
+     - Any pd pulse starts a full reset
+     - minor
+     - The stage ahead is idle when pd falls, as for rst
+     - Datasheet, section 8
+   * - 43
+     - The reference may burn 10 uA in power-down
+     - With the reference on, the shunt passes 10 uA
+     - minor
+     - The chip turns the reference off with pd; the datasheet says what
+       happens if not
+     - Datasheet, section 8; the power_down bench keeps the reference on
+       and counts only the vdd current
