@@ -157,6 +157,13 @@ is the worst over the five corners that the table names.
      - 85
      - low R and C
 
+The reference current iref is 10 uA. Every row of the step bench was measured
+to hold with iref from 9 to 11 uA at ss_cold and ff_hot (`make crossings`,
+reference run, extracted core); outside that range the rows were not measured.
+The op and step rows were also measured to hold at the sf and fs process skews
+at -20 and 85 C and at six crossings of supply, temperature and passives (design
+notes, section 3).
+
 The supply reaches the driver through 0.5 ohm and 1 nH with 200 pF of on-chip
 decoupling. In the step bench it carries 5 mV peak at 100 kHz and 5 mV peak at
 1 MHz throughout, as a digital core beside the driver leaves on the rail.
@@ -670,8 +677,10 @@ The whole sign-off (signoff/doofold.toml, signoff/fc_ota.toml,
 signoff/cmfb.toml) runs in CI on every landing, with the planted faults
 feedback_polarity (feedback capacitors from the same-side output, caught by the
 typical gain row), bias_unit_width (bias unit source at three times its width,
-caught by the model's own settling row) and pair_gate_swap (two input-pair
-fingers on the other gate, caught by LVS of fc_ota). `make crossings` ran op and
-step at six crossings of supply, temperature and passives, and every row held
-(design notes, section 3). Noise comes from .noise alone, because ngspice's
+caught by the model's own settling row), bank_bit_swap (the bank of two driven
+from gain0, caught by the code 01 gain ratio row) and pair_gate_swap (two
+input-pair fingers on the other gate, caught by LVS of fc_ota). `make
+crossings` ran op and step at ten crossings of supply, temperature, passives
+and process skew, and the step with the reference moved by 10% either way;
+every row held (design notes, section 3). Noise comes from .noise alone, because ngspice's
 devices are silent in transient.

@@ -401,8 +401,9 @@ The repair, in netlist/cmfb.spice and layout/cmfb.tcl:
 2. The lift resistors are 1.41 um strips, a quarter of the 0.35 um strip's
    mismatch; the sense and replica resistors keep one width, since the poly's
    width bias would shift their ratio between widths.
-3. xmi1 and xmi2 have 2560 um2 each, and xmkd and xmkr are 5 um wide, which
-   centres the output common mode between sf and fs.
+3. xmkd and xmkr are 5 um wide, which centres the output common mode
+   between sf and fs. The integrator pair was doubled to 2560 um2 here at
+   first, and went back to 1280 um2 (1.40).
 4. The trim tail is six bias units, 60 uA, and a fixed 14 uA sink, xmsk, takes
    current off the vcmc diode, so the pair sits within about 40 mV of balance
    at both skews and the integrator's input error stays under 0.3 mV.
@@ -417,10 +418,10 @@ weighted by the kit's mismatch coefficients) put the remaining sigma at
 integrator pair and mirror 0.44 mV; both are near the kit's longest devices
 already.
 
-After the repair (op, extracted core, 30 samples, 3 sigma): tt 0.7986 to
-0.8021 V, sf at -20 C 0.7981 to 0.8018 V, fs at 85 C 0.7991 to 0.8024 V. The
-least Vds/Vdsat at those corners is 2.08, 1.74 and 1.79. Section 3 gives the
-other crossings.
+With these changes and the 2560 um2 pair, op at sf, -20 C read 0.7981 to
+0.8018 V and at fs, 85 C 0.7991 to 0.8024 V (extracted core, 30 samples,
+3 sigma). The pair then went back to 1280 um2 (1.40); section 3 gives the
+crossings of the final circuit.
 
 1.39 Settling cost of the wide lift resistors
 ---------------------------------------------
@@ -432,6 +433,37 @@ the resistors' poly-to-substrate capacitance, seventeen times that of the
 0.35 um strips, which hangs on gp and gn and reaches the outputs through xcgp
 and xcgn. The wide strips were kept, since the settling row keeps 193 ns of
 margin at tt and the common-mode row at the skews has less than 1 mV.
+
+1.40 Common-mode ring after a wake, and a trim late through the reset
+---------------------------------------------------------------------
+
+The first whole sign-off after 1.38 failed five rows whose readiness test never
+passed: wake at four corners, startup at ss_cold, startup_mismatch on two of
+five samples and reset at ff_cold. At tt, after pd fell, the output common mode
+rang between 0.15 and 1.65 V with a period of 5.8 us (power_down bench,
+extracted core). A loop-gain run of the slow path, broken at xmja's gate by
+1 GH and 1 F on the op bench's circuit, read 191 kHz and 10 degrees at tt: the
+doubled steering tail had doubled the slow loop's gain, and the doubled
+integrator pair had doubled the lag of its 0.5 Mohm on sf. At ss_cold start-up
+a second fault showed: the pair's 5120 um2 of gate-to-body capacitance on its
+tail node took 10 us to lift from the 0.25 uA tail, so the trim sat at its end
+through the reset pulse and the summing nodes were stored 61 mV under the final
+common mode.
+
+Four repairs were tried on the extracted netlist at one corner each (step at
+tt, power_down at ss_cold, startup at ss_cold, stb_cm at tt and the slow loop
+at ff_cold). A slower integrator alone (8 pF and a tail of two thirds) gave 61
+to 69 degrees but a wake of 18.5 us at ss_cold. A separate pair of averaging
+resistors for the integrator, with the pair's well on vdd, gave a wake of
+15.0 us and a start-up of 7.2 us, but the fast loop lost its 0.5 Mohm load and
+6 degrees, and the well on vdd let the supply ripple into sf: the step ended
+4 mV low and the lowest output read 0.4480 V at tt. The repair kept is the
+1280 um2 pair with its well on it, 0.25 Mohm from sc to sf and a 5 pF
+integrator: slow loop 61.6 degrees at ff_cold, common-mode loop 69.2 degrees at
+tt, wake 15.0 us and start-up 11.0 us at ss_cold, step at tt 307 ns with a
+lowest output of 0.4513 V (probe runs of the extracted netlist with the change
+made in place). The smaller pair adds about 0.3 mV to the common mode's
+3 sigma over mismatch; section 3 gives the crossings after the repair.
 
 2. Open problems
 ================

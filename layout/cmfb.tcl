@@ -32,16 +32,16 @@ set xmgr  {320    20    16}
 set xmgq  {320    20    16}
 set xmhp  {10     8     4}
 set xmhn  {10     8     4}
-set xmkd  {5      16    4}
-set xmkr  {5      16    4}
+set xmkd  {6      16    4}
+set xmkr  {6      16    4}
 set xmet  {160    2     16}
 set xmes  {80     1     8}
 set xmer  {80     1     8}
 set xmda  {80     4     8}
 set xmdc  {120    4     12}
 set xmit  {1      2     1}
-set xmi1  {160    16    8}
-set xmi2  {160    16    8}
+set xmi1  {80     16    4}
+set xmi2  {80     16    4}
 set xmm1  {16     20    4}
 set xmm2  {16     20    4}
 set xmjt  {240    2     24}
@@ -54,7 +54,7 @@ set xmsk  {56     4     4}
 # strip width (um), MIM side (um). Magic extracts a snake as one resistor whose length is the strips'
 # sum less a little at the ends and bends, so the schematic carries the
 # extracted length. The kit's MIM generator stops at 30 um a side, so the
-# 31.5 um integrator capacitor is four units of half the side.
+# 49.8 um integrator capacitor is four units of half the side.
 set xrgp  {45.60  12    1.41}
 set xrgn  {45.60  12    1.41}
 set xrgr  {45.60  12    1.41}
@@ -63,12 +63,12 @@ set xrgt  {45.60  12    1.41}
 set xrgu  {45.60  12    1.41}
 set xrap  {20.31  10    0.35}
 set xran  {20.31  10    0.35}
-set xrsf  {20.95  24    0.35}
+set xrsf  {20.95  12    0.35}
 set xcgp  11
 set xcgn  11
 set xcap  11
 set xcan  11
-set xcti  15.75
+set xcti  24.9
 
 # wiring pitches (um)
 set track_pitch  0.8

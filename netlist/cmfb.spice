@@ -23,8 +23,8 @@ xcgn  gn     von                  sky130_fd_pr__cap_mim_m3_1  l=11     w=11     
 xmhp  vop    vbf    vss    vss    sky130_fd_pr__nfet_01v8     l=8      w=10     nf=4  ad=1.45  as=1.45  pd=11.16  ps=11.16  $ returns xmgp's current, 80 um2 since its noise lands on the output; four fingers for a common centroid
 xmhn  von    vbf    vss    vss    sky130_fd_pr__nfet_01v8     l=8      w=10     nf=4  ad=1.45  as=1.45  pd=11.16  ps=11.16  $ same as xmhp
 xmgq  dq     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     l=20     w=320    nf=16 ad=46.4  as=46.4  pd=324.64 ps=324.64  $ copy of xmgr's current; sixteen fingers of 20 um for the lift array
-xmkd  dq     dq     vss    vss    sky130_fd_pr__nfet_01v8     l=16     w=5      nf=4  ad=0.725 as=1.088 pd=6.16   ps=9.24   $ strong inversion puts dq near gr, so xmgq matches xmgr; 5 um centres the output common mode between sf and fs, for 13 nA out of vcmref at tt
-xmkr  vcmref dq     vss    vss    sky130_fd_pr__nfet_01v8     l=16     w=5      nf=4  ad=0.725 as=1.088 pd=6.16   ps=9.24   $ returns xmgr's current from vcmref
+xmkd  dq     dq     vss    vss    sky130_fd_pr__nfet_01v8     l=16     w=6      nf=4  ad=0.87  as=1.305 pd=7.16   ps=10.74  $ strong inversion puts dq near gr, so xmgq matches xmgr; 6 um centres the output common mode between sf and fs
+xmkr  vcmref dq     vss    vss    sky130_fd_pr__nfet_01v8     l=16     w=6      nf=4  ad=0.87  as=1.305 pd=7.16   ps=10.74  $ returns xmgr's current from vcmref
 
 * sense followers
 xmfp  vdd    gp     sp     sp     sky130_fd_pr__nfet_01v8_lvt l=2      w=240    nf=12 ad=34.8  as=40.6  pd=243.48 ps=284.06  $ 10 uA in weak inversion for the least Vgs, 480 um2 for matching; fingers of 20 um to keep the pocket short
@@ -55,22 +55,30 @@ xmdc  vcmc   vcmc   vss    vss    sky130_fd_pr__nfet_01v8     l=4      w=120    
 * integrating trim
 * A slow second path integrates the same error on xcti and steers up to
 * 60 uA into the vcmc diode. It removes the static common-mode error that the
-* fast path leaves; its 0.25 uA tail and 2 pF keep it far slower than the
-* fast path. The integrator's input error grows with the pair's imbalance,
-* so xmsk takes a fixed 14 uA from the vcmc diode and the pair sits near
-* balance at both process skews. The steering pair compares vi with dm, so the integrator rests
-* with its mirror balanced. xmi1 reads sc through 0.5 Mohm, because its large
-* gate on sc itself put a pole in the fast path and took 20 degrees of margin.
+* fast path leaves. Its 0.25 uA tail and 5 pF put its loop near 180 kHz, an
+* octave under the fast loop's 1.5 MHz, with 60 degrees at ff_cold; with the
+* 60 uA tail, 2 pF left it 10 degrees and the common mode rang at 170 kHz after
+* every wake. The steering pair compares vi with dm, so the integrator rests
+* with its mirror balanced. The integrator's input error grows with the pair's
+* imbalance, so xmsk takes a fixed 14 uA from the vcmc diode and the pair sits
+* near balance at both process skews.
+* xmi1 reads sc through 0.25 Mohm, because its gate on sc itself put a pole in
+* the fast path and took 20 degrees of margin; more resistance lags sf and
+* takes the slow loop's margin instead.
+* The integrator pair stays at 1280 um2 with its well on it: twice the area
+* put twice the gate-to-body charge on it, which the 0.25 uA tail took 10 us
+* to lift at power-up, so the trim sat at its end through the reset and the
+* summing nodes were stored 60 mV under the common mode.
 * The steering pair's well sits on vdd, not jt: the body effect lifts jt most
 * where the pair's gates sit lowest (fast PMOS, 85 C), so xmja stays saturated
 * there without starving xmjt at 1.62 V.
 xmit  it     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     l=2      w=1      nf=1  ad=0.29  as=0.29  pd=2.58   ps=2.58  $ a fortieth of a bias unit, 0.25 uA, for low gm
-xrsf  sc     sf     vss           sky130_fd_pr__res_high_po   l=501.63 w=0.35                                            $ 0.5 Mohm keeps xmi1's gate off the fast path's sc; one snake of 24 strips, l as extracted
-xmi1  vi     sf     it     it     sky130_fd_pr__pfet_01v8_lvt l=16     w=160    nf=8  ad=23.2  as=26.1  pd=164.64 ps=185.22  $ 2560 um2, because its offset moves the common mode one to one; fingers of 20 um in two rows for a common centroid
-xmi2  dm     sr     it     it     sky130_fd_pr__pfet_01v8_lvt l=16     w=160    nf=8  ad=23.2  as=26.1  pd=164.64 ps=185.22  $ same as xmi1
+xrsf  sc     sf     vss           sky130_fd_pr__res_high_po   l=248.67 w=0.35                                            $ 0.25 Mohm keeps xmi1's gate off the fast path's sc; one snake of 12 strips, l as extracted
+xmi1  vi     sf     it     it     sky130_fd_pr__pfet_01v8_lvt l=16     w=80     nf=4  ad=11.6  as=11.6  pd=81.16  ps=81.16   $ 1280 um2, because its offset moves the common mode one to one; fingers of 20 um in two rows for a common centroid
+xmi2  dm     sr     it     it     sky130_fd_pr__pfet_01v8_lvt l=16     w=80     nf=4  ad=11.6  as=11.6  pd=81.16  ps=81.16   $ same as xmi1
 xmm2  dm     dm     vss    vss    sky130_fd_pr__nfet_01v8     l=20     w=16     nf=4  ad=2.32  as=2.32  pd=17.16  ps=17.16  $ mirror diode, 320 um2 for matching, weak inversion keeps dm low; four fingers for a common centroid
 xmm1  vi     dm     vss    vss    sky130_fd_pr__nfet_01v8     l=20     w=16     nf=4  ad=2.32  as=2.32  pd=17.16  ps=17.16  $ same as xmm2
-xcti  vi     vss                  sky130_fd_pr__cap_mim_m3_1  l=31.5   w=31.5                                            $ 2 pF integrator
+xcti  vi     vss                  sky130_fd_pr__cap_mim_m3_1  l=49.8   w=49.8                                            $ 5 pF integrator; drawn as four units of half the side
 xmjt  jt     vbp    vdd    vdd    sky130_fd_pr__pfet_01v8     l=2      w=240    nf=24 ad=34.8  as=37.7  pd=246.96 ps=267.54 $ 6 bias units, 60 uA, so the pair steers near balance at sf and fs
 xmja  vcmc   vi     jt     vdd    sky130_fd_pr__pfet_01v8_lvt l=1      w=40     nf=4  ad=5.8   as=5.8   pd=41.16  ps=41.16  $ lvt for headroom under gates near 0.65 V; four fingers for a common centroid
 xmjb  vss    dm     jt     vdd    sky130_fd_pr__pfet_01v8_lvt l=1      w=40     nf=4  ad=5.8   as=5.8   pd=41.16  ps=41.16  $ same as xmja

@@ -30,9 +30,9 @@ The blocks are hand-written SPICE subcircuits, one a file, listed below.
 |---|---|---|
 | doofold | netlist/doofold.spice | Top level and the estimated wire loads of the schematic-only blocks (netlist/wire_loads.spice) |
 | fc_ota | netlist/fc_ota.spice, layout/fc_ota.tcl | Tail, pfet_01v8_lvt input pair, folding sinks, NMOS and PMOS cascodes, PMOS loads; drawn |
-| cmfb | netlist/cmfb.spice, layout/cmfb.tcl | nfet_01v8_lvt sense followers, replica follower, error amplifier, integrating trim; drawn |
-| bias_gen | netlist/bias_gen.spice | Wide-swing cascode bias from the 10 uA reference, power-up pulse gated by rst |
-| feedback | netlist/feedback.spice | MIM input, feedback and feed-forward capacitors, pseudo-resistors, reset paths |
+| cmfb | netlist/cmfb.spice, layout/cmfb.tcl | nfet_01v8_lvt sense followers, replica follower, error amplifier, integrating trim, power-down pull on vcmc; drawn |
+| bias_gen | netlist/bias_gen.spice | Wide-swing cascode bias from the 10 uA reference, power-up pulse gated by rst and pd, power-down shunts, wake assist on vbp |
+| feedback | netlist/feedback.spice | MIM input, feedback and feed-forward capacitors, pseudo-resistors, reset paths, gain banks with lvt transmission gates, power-down output pulls |
 | OTA model | model/doofold_ota.va, model/fit.py | Verilog-A model of fc_ota, cmfb and bias_gen, and the bench that fits it |
 
 fc_ota and cmfb are drawn by Magic Tcl scripts from the kit's device generators (`make layout` writes them under build/layout), and every row of the driver is simulated with their extracted netlists. bias_gen and feedback stay schematic.
@@ -58,6 +58,8 @@ While rst is high, and for about 10 us after it falls, each summing node is join
 3. Assert rst again for at least 10 us whenever the input common mode has moved. A common-mode move without a reset shifts the summing nodes by two thirds of it and can cut the input pair off for seconds.
 
 The reset stores the differential input present when the pulse ends as the output's zero, as in any AC-coupled stage.
+
+With pd high the bias, the common-mode loop and the outputs are pulled off and the driver draws a few nA from vdd; the chip turns iref off with pd, since the reference's 10 uA would otherwise flow through the driver's shunt. When pd falls the driver wakes through the same reset, so the stage ahead is held idle then, as for rst. The gain code is changed only while rst is high: a change without rst moves the summing nodes by up to 0.47 V, and only the Tohm pseudo-resistors would bring them back. doc/datasheet.rst, section 8, gives both modes.
 
 ## 2. Results
 
