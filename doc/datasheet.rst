@@ -19,7 +19,7 @@ bias generator runs every branch from a 10 uA reference and times the reset.
 The design rests on the folded current budget. The OTA's tail carries 100 uA,
 each folding sink 97.5 uA and each output branch 47.5 uA, so the folding current
 is 1.93 to 1.95 times half the tail current (op, every corner), and every
-conducting device keeps Vds/Vdsat of 1.67 or more at rest.
+conducting device keeps Vds/Vdsat of 1.92 or more at rest (op, ss_cold).
 
 2. Block diagram
 ================
@@ -173,7 +173,8 @@ decoupling. In the step bench it carries 5 mV peak at 100 kHz and 5 mV peak at
 
 The table gives every row of the specification with its limit, its worst value
 over the corners and its source. All transistor figures come from the last whole
-run of `signoff run signoff/doofold.toml`, in which fc_ota and cmfb are their
+run of `signoff run signoff/doofold.toml` (`.ci/run` on a clean clone of commit
+c486ea4, SIGNOFF PASS), in which fc_ota and cmfb are their
 extracted layouts (capacitance) and bias_gen and the feedback network their
 schematics with junction areas and estimated wire loads between blocks
 ("extracted core" below). Model figures come from the model bench of the same
@@ -200,27 +201,27 @@ run, fitted at each corner to that corner's extracted-core runs.
      - ol_gain, ff_hot, extracted core
    * - Settling to 0.1%, 0.35 V step
      - at most 500 ns
-     - 337 ns
+     - 395 ns
      - step, ss_hot, extracted core
    * - Lowest output during the step
      - at least 0.45 V
-     - 0.4524 V
+     - 0.4523 V
      - step, ff_cold, extracted core
    * - Highest output during the step
      - at most 1.15 V
-     - 1.1490 V
+     - 1.1487 V
      - step, ss_hot, extracted core
    * - Differential loop phase margin
      - at least 60 deg
-     - 84.8 deg
+     - 85.1 deg
      - stb_dm, ff_cold, extracted core
    * - Common-mode loop phase margin
      - at least 45 deg
-     - 63.2 deg
+     - 66.8 deg
      - stb_cm, ff_cold, extracted core
    * - VDD rejection at 100 kHz, input-referred
      - at least 46 dB
-     - 60.6 dB
+     - 60.8 dB
      - psrr, ff_cold, 30 mismatch samples at each corner, extracted core
    * - Input-referred noise, 10 Hz to 100 kHz
      - at most 15 uVrms
@@ -228,35 +229,35 @@ run, fitted at each corner to that corner's extracted-core runs.
      - noise (.noise), ff_hot, extracted core
    * - Power at typical and 1.8 V
      - at most 1.2 mW
-     - 0.887 mW
+     - 0.961 mW
      - power (transient), tt, extracted core
    * - Least Vds/Vdsat at rest
      - at least 1.5
-     - 1.67
-     - op, ff_hot, extracted core
+     - 1.92
+     - op, ss_cold, extracted core
    * - Fold ratio
      - 1.5 to 2.0
      - 1.934 to 1.947
-     - op, ff_cold and ss_cold, extracted core
+     - op, ff_hot and ss_cold, extracted core
    * - Output common mode at rest
      - 0.79 to 0.81 V
      - 0.8001 V
-     - op, ff_hot, extracted core
+     - op, ss_cold, extracted core
    * - Start-up from a 10 us supply ramp
      - at most 50 us
-     - 15.5 us
+     - 13.9 us
      - startup, ss_cold, extracted core
    * - Model settling against the transistors
      - at most 15%
-     - 6.7%
+     - 6.8%
      - model bench, ss_hot, model against extracted core
    * - Output offset, 3 sigma (stretch)
      - within 10 mV
-     - 3.58 mV
+     - 3.73 mV
      - offset, tt, 30 mismatch samples, extracted core
    * - THD at 1.4 Vpp and 1 kHz (stretch)
      - at most -70 dBc
-     - -76.0 dBc
+     - -75.7 dBc
      - model bench, ss_hot, model
 
 The design adds its own rows, which the next table gives from the same run.
@@ -270,19 +271,19 @@ The design adds its own rows, which the next table gives from the same run.
      - Source and run
    * - Summing node against output common mode at rest
      - at most 50 mV
-     - 0.17 mV
-     - op, tt, extracted core
+     - 0.18 mV
+     - op, ss_cold, extracted core
    * - Start-up with mismatch
      - at most 50 us
-     - 13.9 us
+     - 11.6 us
      - startup, tt, 5 samples, extracted core
    * - Differential output per volt of OTA input offset
      - 0.9 to 1.1 V/V
-     - 0.9992 V/V
-     - dc_gain, ss_cold, extracted core
+     - 0.9993 V/V
+     - dc_gain, ff_cold, extracted core
    * - Differential phase margin with rst high
      - at least 45 deg
-     - 81.2 deg
+     - 81.4 deg
      - stb_dm, ff_cold, extracted core
    * - Ready after a 1 ms supply ramp under rst
      - at most 50 us
@@ -290,22 +291,55 @@ The design adds its own rows, which the next table gives from the same run.
      - startup_slow, ss_cold, extracted core
    * - Ready after a late input common mode and a reset
      - at most 50 us
-     - 13.4 us
+     - 13.5 us
      - reset, ss_cold, extracted core
    * - Output common mode over mismatch, 3 sigma
      - 0.797 to 0.803 V
-     - 0.7976 to 0.8029 V
+     - 0.7976 to 0.8023 V
      - op, tt, 30 samples, extracted core
    * - Settling of the model
      - at most 500 ns
-     - 314 ns
+     - 368 ns
      - model bench, ss_hot, model
+   * - Gain ratio, code 01 to code 00
+     - 0.7425 to 0.7575
+     - 0.74996
+     - step_gain, ff_hot, extracted core
+   * - Gain ratio, code 10 to code 00
+     - 0.495 to 0.505
+     - 0.49999
+     - step_gain, ff_hot, extracted core
+   * - Gain ratio, code 11 to code 00
+     - 0.2475 to 0.2525
+     - 0.25001
+     - step_gain, ff_hot, extracted core
+   * - Settling to 0.1% at codes 01, 10 and 11
+     - at most 500 ns
+     - 394 ns
+     - step_gain, ss_hot, extracted core
+   * - Lowest output at codes 01, 10 and 11
+     - at least 0.45 V
+     - 0.4523 V
+     - step_gain, ff_cold, extracted core
+   * - Highest output at codes 01, 10 and 11
+     - at most 1.15 V
+     - 1.1487 V
+     - step_gain, ss_hot, extracted core
+   * - Bank gate on resistance, 0.45 to 1.15 V
+     - at most 200 ohm
+     - 176.8 ohm
+     - tgate, ss_cold, extracted core
+   * - Supply current from vdd with pd high
+     - at most 1 uA
+     - 0.209 uA
+     - power_down, ff_hot, extracted core
+   * - Ready after pd falls
+     - at most 20 us
+     - 15.1 us
+     - power_down, ss_cold, extracted core
 
-Beside the rows, the psrr bench prints the output common mode against the
-supply at 1 MHz: 20.5 dB (ss_cold) to 26.4 dB (ff_cold) of rejection over the
-30 mismatch samples of each corner. The OTA
-keeps 62.2 dB (ss_hot) to 65.2 dB (ss_cold) of gain with its outputs held at
-0.45 and 1.15 V (ol_gain, gain_swing_db).
+Beside the rows, the noise bench prints the input-referred noise at each gain
+code (section 8.2).
 
 6. Mismatch
 ===========
@@ -323,27 +357,28 @@ samples at tt (`make mismatch`, extracted core); these figures gate nothing.
      - Samples outside
    * - Lowest output during the step
      - at least 0.45 V
-     - 0.4492 to 0.4558 V
-     - 1 of 60 outputs
+     - 0.4497 to 0.4563 V
+     - 2 of 60 outputs
    * - Highest output during the step
      - at most 1.15 V
-     - 1.1440 to 1.1501 V
-     - 1 of 60 outputs
+     - 1.1442 to 1.1494 V
+     - none
    * - Closed-loop gain
      - 3.96 to 4.04 V/V
-     - 3.9643 to 3.9679 V/V
+     - 3.9640 to 3.9680 V/V
      - none
    * - Settling to 0.1%
      - at most 500 ns
-     - 262 to 270 ns
+     - 303 to 309 ns
      - none
 
-Under mismatch the outputs reach 0.8 mV beyond the swing limits at worst, which
+Under mismatch the lowest output reaches 0.3 mV beyond its limit at worst, which
 the converter's input range must allow for.
 
-The untrimmed differential output offset is 3.58 mV at 3 sigma and the output
-common mode 0.7976 to 0.8029 V at 3 sigma (section 5). The DC gain from an OTA
-input offset to the output is 0.9992 to 0.9997 at every corner, because no
+The untrimmed differential output offset is 3.73 mV at 3 sigma and the output
+common mode 0.7976 to 0.8023 V at 3 sigma at tt (section 5); at the sf skew at
+-20 C the common mode reaches 0.7969 V (design notes, section 3). The DC gain
+from an OTA input offset to the output is 0.9993 to 0.9997 at every corner, because no
 junction leaks a summing node to a fixed potential.
 
 7. Reset and start-up
@@ -364,9 +399,14 @@ feedback capacitor is emptied. The user releases the driver in this order:
    moved. A common-mode move without a reset shifts the summing nodes by two
    thirds of it and can cut the input pair off for seconds.
 
-A supply that rises within about 10 us needs no rst: the driver is ready 11.8
-to 15.5 us after VDD reaches 90% (startup, every corner). The reset stores the
-differential input present when pup falls as the output's zero.
+A supply that rises within about 10 us needs no rst: the driver is ready 7.8
+to 13.9 us after VDD reaches 90% (startup, every corner). The reset stores the
+differential input present when pup falls as the output's zero. After such a
+fast ramp at the slow corners the common-mode trim is still settling when pup
+falls, so the summing nodes are stored below the output common mode and return
+only through the pseudo-resistors: 80 us after the ramp they sit at 0.759 V at
+ss_cold, 0.767 V at ss_hot and 0.783 V at tt (startup bench). A reset under rst
+after the supply has settled (startup_slow, reset) does not have this offset.
 
 8. Modes
 ========
@@ -390,7 +430,7 @@ final value, the bias forms, and the timer holds the reset pulse pup for about
 pd high from 30 to 48 us, the input common mode moved up by 0.2 V and back
 while pd is high, the supply current from vdd averaged over a late window of
 the transient with pd high, and the time from the fall of pd until the driver
-is ready by the startup bench's test (@@RUN_PD@@).
+is ready by the startup bench's test (last whole sign-off run, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -402,7 +442,20 @@ is ready by the startup bench's test (@@RUN_PD@@).
      - ss_hot
      - ff_cold
      - ff_hot
-@@PD_TABLE@@
+   * - Supply current from vdd with pd high (uA)
+     - at most 1
+     - 0.016
+     - 0.013
+     - 0.020
+     - 0.014
+     - 0.209
+   * - Ready after pd falls (us)
+     - at most 20
+     - 13.83
+     - 15.06
+     - 14.90
+     - 12.59
+     - 13.01
 
 Three rules go with pd:
 
@@ -427,7 +480,7 @@ at code 00. The table gives each code's gain from the step_gain bench (the
 full-scale step of 1.4/n V differential, which takes the output from about
 -0.7 to +0.7 V), with the step bench's source, loads and ripple, and the
 input-referred noise from 10 Hz to 100 kHz from the noise bench, both on the
-extracted core (@@RUN_GAIN@@).
+extracted core (last whole sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -440,11 +493,42 @@ extracted core (@@RUN_GAIN@@).
      - Settling to 0.1%, worst (ns)
      - Noise, tt (uVrms)
      - Noise, ff_hot (uVrms)
-@@GAIN_TABLE@@
+   * - 00
+     - 4
+     - 0.35
+     - 3.9662
+     - 1 (reference)
+     - 394.7 (step bench), ss_hot
+     - 11.65
+     - 13.04
+   * - 01
+     - 3
+     - 0.4667
+     - 2.9746
+     - 0.74996, ff_hot
+     - 393.5, ss_hot
+     - 15.46
+     - 17.30
+   * - 10
+     - 2
+     - 0.7
+     - 1.9831
+     - 0.49999, ff_hot
+     - 392.9, ss_hot
+     - 23.14
+     - 25.89
+   * - 11
+     - 1
+     - 1.4
+     - 0.9915
+     - 0.25001, ff_hot
+     - 390.3, ss_hot
+     - 46.19
+     - 51.69
 
 The own rows hold each ratio within 1% of n/4, the settling at 500 ns or less
 and each output within 0.45 to 1.15 V at every corner; the bank gates measure
-@@TGATE@@ ohm at most over 0.45 to 1.15 V (tgate bench, against 200 ohm).
+176.8 ohm at most (ss_cold) over 0.45 to 1.15 V (tgate bench, against 200 ohm).
 
 Change the code only while rst is high, and release rst as for a start-up. A
 code change moves charge between the input units and the summing nodes that
@@ -495,46 +579,46 @@ comparison, from the last sign-off run, are given below.
      - 66.3
    * - Gain at 0.45 and 1.15 V out (dB)
      - 64.8
-     - 65.3
-     - 62.3
+     - 65.2
+     - 62.2
      - 65.2
      - 62.6
    * - Dominant pole (kHz)
-     - 18.0
-     - 16.6
-     - 14.7
-     - 22.7
-     - 20.1
+     - 17.4
+     - 16.1
+     - 14.3
+     - 22.0
+     - 19.6
    * - Second pole (MHz)
-     - 72.5
-     - 66.7
-     - 67.1
-     - 74.5
-     - 69.4
+     - 71.4
+     - 69.9
+     - 66.1
+     - 73.5
+     - 68.3
    * - Doublet zero and pole (MHz)
-     - 2.60, 2.69
-     - 2.22, 2.28
-     - 2.00, 2.06
-     - 3.50, 3.65
-     - 3.68, 3.86
+     - 2.40, 2.52
+     - 1.87, 1.94
+     - 1.83, 1.91
+     - 3.27, 3.47
+     - 3.34, 3.55
    * - Slew rate, differential (V/us)
-     - 29.9
-     - 26.3
+     - 29.4
      - 25.9
-     - 34.4
-     - 33.2
+     - 25.3
+     - 33.9
+     - 32.4
    * - Swing limits (V)
-     - 0.092, 1.663
-     - 0.055, 1.578
-     - 0.081, 1.589
-     - 0.083, 1.661
-     - 0.113, 1.689
+     - 0.076, 1.634
+     - 0.050, 1.568
+     - 0.091, 1.600
+     - 0.067, 1.628
+     - 0.090, 1.645
    * - Input capacitance (fF)
      - 559
      - 527
      - 586
      - 540
-     - 605
+     - 606
    * - White noise (nV/rtHz), flicker corner (kHz)
      - 17.5, 9.1
      - 15.7, 10.7
@@ -542,33 +626,33 @@ comparison, from the last sign-off run, are given below.
      - 15.8, 11.0
      - 19.6, 7.7
    * - Common mode per volt of supply (dB)
-     - -24.7
-     - -20.6
+     - -24.1
+     - -21.3
      - -22.3
-     - -26.3
-     - -24.5
+     - -24.7
+     - -23.7
    * - Settling, transistors (ns)
-     - 266
-     - 298
-     - 337
-     - 227
-     - 250
+     - 306
+     - 351
+     - 395
+     - 253
+     - 279
    * - Settling, model (ns)
-     - 266
-     - 281
-     - 314
-     - 223
-     - 242
+     - 303
+     - 337
+     - 368
+     - 247
+     - 269
    * - Settling error (%)
-     - 0.1
-     - 5.7
-     - 6.7
-     - 1.8
-     - 3.5
+     - 1.0
+     - 3.9
+     - 6.8
+     - 2.3
+     - 3.6
    * - THD, 1.4 Vpp at 1 kHz (dBc)
-     - -84.1
-     - -85.4
-     - -76.0
+     - -84.0
+     - -85.2
+     - -75.7
      - -87.4
      - -77.3
 
@@ -604,14 +688,15 @@ errors (KLayout and Magic decks) and an LVS match.
      - 1718
      - Open-loop gain 66.3 dB, ff_hot (limit 60 dB)
    * - cmfb
-     - 87549
-     - 6657
-     - Common-mode phase margin 63.4 deg, ff_cold (limit 45 deg)
+     - 136675
+     - 7084
+     - Common-mode phase margin 67.0 deg, ff_cold (limit 45 deg)
 
-The drawn blocks take 108200 um2. bias_gen and the feedback network are not
-drawn; their devices, capacitors and resistors cover 8100 um2 by their netlist
-sizes, so the driver's area is estimated at 0.13 to 0.15 mm2 with spacing and
-wiring. The pictures are doc/fc_ota_layout.png and doc/cmfb_layout.png.
+The drawn blocks take 157308 um2; cmfb grew from 87549 um2 with the wide lift
+resistors and the larger trim (design notes, 1.38 and 1.40). bias_gen and the
+feedback network are not drawn; their devices, capacitors and resistors cover
+about 10300 um2 by their netlist sizes (the sum of W times L), so the driver's
+area is estimated at 0.18 to 0.20 mm2 with spacing and wiring. The pictures are doc/fc_ota_layout.png and doc/cmfb_layout.png.
 
 11. Sizing
 ==========
@@ -644,7 +729,7 @@ corner on the schematic. The design departs from that starting point as follows.
        the outputs at 0.45 and 1.15 V from a 1.62 V supply
    * - Load of the 0.18 um example (1 pF) becomes 2.6 pF
      - The SAR's 2 pF sampling capacitor and the feedback network; the GBW
-       falls from 150 MHz to 31 to 45 MHz, which settles the step in 337 ns
+       falls from 150 MHz to 31 to 45 MHz, which settles the step in 395 ns
        or less
 
 12. Plots
@@ -677,10 +762,12 @@ The whole sign-off (signoff/doofold.toml, signoff/fc_ota.toml,
 signoff/cmfb.toml) runs in CI on every landing, with the planted faults
 feedback_polarity (feedback capacitors from the same-side output, caught by the
 typical gain row), bias_unit_width (bias unit source at three times its width,
-caught by the model's own settling row), bank_bit_swap (the bank of two driven
-from gain0, caught by the code 01 gain ratio row) and pair_gate_swap (two
+caught by the model's own settling row), bank_bit_swap (the two banks' gain bits
+swapped, caught by the code 01 gain ratio row) and pair_gate_swap (two
 input-pair fingers on the other gate, caught by LVS of fc_ota). `make
 crossings` ran op and step at ten crossings of supply, temperature, passives
 and process skew, and the step with the reference moved by 10% either way;
-every row held (design notes, section 3). Noise comes from .noise alone, because ngspice's
+every row held except the output common mode over mismatch at sf, -20 C,
+0.7969 V against its own 0.797 V limit, which stands in signoff/pending
+(design notes, section 3). Noise comes from .noise alone, because ngspice's
 devices are silent in transient.

@@ -378,7 +378,7 @@ ngspice read a code written 01 as the number 1. The name is now built from the
 two bits as a string, and a test checks every printed name.
 
 1.38 Common-mode trim out of range at the process skews
-------------------------------------------------------
+-------------------------------------------------------
 
 With fc_ota and cmfb extracted, the op bench at fs, 85 C, 1.98 V put the trim's
 steering device xmja at Vds 0.098 V, Vds/Vdsat 0.47, and the output common mode
@@ -459,21 +459,46 @@ resistors for the integrator, with the pair's well on vdd, gave a wake of
 6 degrees, and the well on vdd let the supply ripple into sf: the step ended
 4 mV low and the lowest output read 0.4480 V at tt. The repair kept is the
 1280 um2 pair with its well on it, 0.25 Mohm from sc to sf and a 5 pF
-integrator: slow loop 61.6 degrees at ff_cold, common-mode loop 69.2 degrees at
-tt, wake 15.0 us and start-up 11.0 us at ss_cold, step at tt 307 ns with a
-lowest output of 0.4513 V (probe runs of the extracted netlist with the change
-made in place). The smaller pair adds about 0.3 mV to the common mode's
-3 sigma over mismatch; section 3 gives the crossings after the repair.
+integrator. On the drawn and extracted block its slow loop reads 172 kHz and
+63.5 degrees at ff_cold (loop-gain probe of the op deck), and the whole
+sign-off run that followed met every row: common-mode loop 66.8 degrees
+(ff_cold), wake 15.1 us and start-up 13.9 us (ss_cold), settling 395 ns and
+lowest output 0.4523 V (step, ss_hot and ff_cold). The smaller pair costs the
+common mode over mismatch at the skews (section 3 and open problem 1).
+
+1.41 Trim tail leakage in power-down
+------------------------------------
+
+With the trim tail at six bias units, power_down read 0.209 uA with pd high
+at ff_hot, against 17 nA before the trim repair (last whole sign-off run). A
+transient held in power-down to 120 us read 0.212, 0.201 and 0.198 uA over
+three late windows at ff_hot, with jt at 0.36 V: the current is the off
+leakage of the 240 um tail xmjt at 1.98 V and 85 C into the steering pair, not
+a node still settling. The row's limit is 1 uA, so no change was made; a pull of
+jt to vdd in power-down would remove it and needs a pd complement in cmfb.
 
 2. Open problems
 ================
 
-Every row of the specification and every own row of the modes is met, and the
-parts of the plan's revision 4 that belong to power-down, the gain code and
-the skew and reference repairs are built. One finding of the review of
-revision 4 is open: the n-well diodes on the summing nodes (design review,
-finding 35) are in no run yet. It belongs to the drawing of bias_gen and the
-feedback network, which will carry each well with its drawn area.
+Every row of signoff/ is met at the five corners, and the parts of the plan's
+revision 4 that belong to power-down, the gain code and the skew and reference
+repairs are built. These remain open:
+
+1. The output common mode over 30 mismatch samples misses its own row at one
+   process skew in `make crossings` (section 3): with the 1280 um2 integrator
+   pair the sigma there is 0.82 to 0.86 mV. Three attempts are recorded in
+   doc/attempts/, and the row stands in signoff/pending. A 2560 um2 pair with
+   its well on vdd and a matched 0.25 Mohm on the replica side gave a start-up
+   of 9.3 us and a wake of 15.0 us at ss_cold, but a lowest step output of
+   0.4504 V at tt (probe runs of the extracted netlist), too close to the
+   swing row to take without a run at every corner.
+2. After a fast supply ramp without rst, the summing nodes are stored up to
+   41 mV under the output common mode at ss_cold (datasheet, section 7),
+   because the trim is still settling when the reset ends.
+3. The n-well diodes on the summing nodes (design review, finding 35) are in
+   no run yet. They belong to the drawing of bias_gen and the feedback
+   network.
+4. `.ci/run` takes 29 min on 8 cores, against the 15 min aimed at.
 
 3. Crossings
 ============
@@ -481,7 +506,7 @@ feedback network, which will carry each well with its drawn area.
 `make crossings` runs crossings/crossings.toml and
 crossings/reference.toml outside CI, with fc_ota and cmfb extracted, bias_gen
 and the feedback network from their schematics, and the supply ripple on the
-step. The figures below are from its last run, after the trim repair (1.38).
+step. The figures below are from its last run, on the circuit of 1.40.
 
 3.1 Range crossings and process skews
 -------------------------------------
@@ -490,8 +515,9 @@ The op and step benches ran at six crossings of the specification's supply,
 temperature and passive ranges and at the sf and fs skews at both temperature
 ends, sf with the slow corner's supply and passives and fs with the fast
 corner's. The op bench's output common mode ran over 30 mismatch samples at
-each. Every row of both benches held at every one of the ten, own rows
-included, and the configuration ended in SIGNOFF PASS. The table gives each
+each. Every row of both benches held at every one of the ten except the common
+mode over mismatch at sf, -20 C, which read 0.7969 V against 0.797 V, and the
+configuration ended in SIGNOFF OPEN on that pending row. The table gives each
 crossing's figures.
 
 .. list-table::
@@ -507,90 +533,92 @@ crossing's figures.
      - Least Vds/Vdsat
    * - ff, 85 C, 1.62 V
      - 3.9634
-     - 301
-     - 0.4527
-     - 1.1474
-     - 0.8001
-     - 0.7985 to 0.8018
-     - 1.86
+     - 300
+     - 0.4525
+     - 1.1471
+     - 0.8000
+     - 0.7977 to 0.8021
+     - 1.97
    * - ss, -20 C, 1.98 V
      - 3.9676
-     - 320
-     - 0.4526
-     - 1.1490
-     - 0.8003
-     - 0.7986 to 0.8023
+     - 319
+     - 0.4524
+     - 1.1485
+     - 0.8001
+     - 0.7974 to 0.8026
      - 2.12
    * - ss, -20 C, 1.62 V, low passives
      - 3.9659
-     - 266
-     - 0.4524
-     - 1.1479
-     - 0.8004
-     - 0.7988 to 0.8023
+     - 265
+     - 0.4521
+     - 1.1476
+     - 0.8002
+     - 0.7979 to 0.8025
      - 1.92
    * - ss, 85 C, 1.62 V, low passives
      - 3.9647
-     - 295
-     - 0.4527
-     - 1.1476
-     - 0.8004
-     - 0.7988 to 0.8021
-     - 1.76
+     - 294
+     - 0.4524
+     - 1.1473
+     - 0.8002
+     - 0.7979 to 0.8023
+     - 1.94
    * - ff, -20 C, 1.98 V, high passives
      - 3.9666
-     - 327
-     - 0.4525
-     - 1.1488
-     - 0.8000
-     - 0.7983 to 0.8021
+     - 326
+     - 0.4524
+     - 1.1483
+     - 0.7999
+     - 0.7971 to 0.8023
      - 2.13
    * - ff, 85 C, 1.98 V, high passives
      - 3.9653
-     - 361
-     - 0.4526
-     - 1.1481
-     - 0.8000
-     - 0.7984 to 0.8019
-     - 1.82
+     - 360
+     - 0.4525
+     - 1.1476
+     - 0.7999
+     - 0.7974 to 0.8021
+     - 1.97
    * - sf, -20 C, 1.62 V, high passives
      - 3.9670
-     - 356
-     - 0.4523
-     - 1.1488
-     - 0.7997
-     - 0.7981 to 0.8018
+     - 355
+     - 0.4520
+     - 1.1484
+     - 0.7996
+     - 0.7969 to 0.8020
      - 1.74
    * - sf, 85 C, 1.62 V, high passives
      - 3.9659
-     - 402
-     - 0.4531
-     - 1.1491
-     - 0.7998
-     - 0.7982 to 0.8016
-     - 1.78
+     - 400
+     - 0.4527
+     - 1.1486
+     - 0.7996
+     - 0.7972 to 0.8019
+     - 1.97
    * - fs, -20 C, 1.98 V, low passives
-     - 3.9654
-     - 254
-     - 0.4524
-     - 1.1484
-     - 0.8007
-     - 0.7992 to 0.8025
+     - 3.9653
+     - 252
+     - 0.4526
+     - 1.1480
+     - 0.8005
+     - 0.7980 to 0.8029
      - 2.03
    * - fs, 85 C, 1.98 V, low passives
      - 3.9638
-     - 279
-     - 0.4526
-     - 1.1475
-     - 0.8007
-     - 0.7991 to 0.8024
-     - 1.79
+     - 278
+     - 0.4528
+     - 1.1473
+     - 0.8005
+     - 0.7982 to 0.8026
+     - 1.88
 
 Over the ten crossings the fold ratio was 1.932 to 1.949 and the summing nodes
-sat within 0.27 mV of the output common mode. The slowest settling, 402 ns at
-sf, 85 C, is the wide lift resistors' cost (1.39). The common mode over
-mismatch keeps 0.45 mV to its row at fs, -20 C, the least margin of the run.
-Before the repair the same run missed that row at sf and fs at both
+sat within 0.33 mV of the output common mode. The slowest settling, 400 ns at
+sf, 85 C, is mostly the wide lift resistors' cost (1.39). With the 2560 um2
+integrator pair of attempt 1 the same run met the common-mode row at every
+crossing, 0.7981 to 0.8025 V; the 1280 um2 pair that the slow loop's repair
+(1.40) needs widens the spread to 0.7969 to 0.8029 V, and doc/attempts/ keeps
+the three attempts. Before the repairs the row missed at sf and fs at both
 temperatures and at ss, -20 C, 1.98 V (1.38).
 
 3.2 Reference moved
@@ -613,17 +641,17 @@ in SIGNOFF PASS. The table gives the worst figure of each row.
      - ff_hot, 11 uA
    * - Settling to 0.1%
      - at most 500 ns
-     - 361 ns
+     - 360 ns
      - ss_cold, 9 uA
    * - Lowest output during the step
      - at least 0.45 V
-     - 0.4520 V
+     - 0.4523 V
      - ff_hot, 9 uA
    * - Highest output during the step
      - at most 1.15 V
-     - 1.1498 V
+     - 1.1492 V
      - ss_cold, 11 uA
 
-The highest output keeps 0.18 mV to its limit at ss_cold with 11 uA, the
-thinnest margin of any row; a reference beyond 11 uA is outside the range over
+The highest output keeps 0.8 mV to its limit at ss_cold with 11 uA, the
+thinnest margin of the run; a reference beyond 11 uA is outside the range over
 which the rows were measured.

@@ -86,13 +86,13 @@ the test or run that covers it, with the result where one exists.
      - The 1 ns edge kicks each output about 23 mV the wrong way
      - serious
      - 0.34 pF feed-forward MIM from each input to its own output
-     - Built; swing rows met at every corner with 1.0 mV or more
+     - Built; swing rows met at every corner with 1.3 mV or more
    * - 8
      - Loop benches on hidden nets
      - Probes need sump, sumn and vcmc
      - serious
      - stb_dm, stb_cm and ol_gain build the driver from its blocks
-     - Run at every corner: pm_dm 84.8 deg, pm_cm 63.2 deg worst
+     - Run at every corner: pm_dm 85.1 deg, pm_cm 66.8 deg worst
    * - 9
      - Vds/Vdsat over idle devices
      - Pseudo-resistors and switches rest at Vds near 0
@@ -105,7 +105,7 @@ the test or run that covers it, with the result where one exists.
      - Large controlled sinks put a slow pole on vcmc
      - serious
      - Controlled share of 10 uA at L 4 driven by a 30 uA diode
-     - stb_cm and noise at every corner: 63.2 deg, 13.0 uVrms worst
+     - stb_cm and noise at every corner: 66.8 deg, 13.0 uVrms worst
    * - 11
      - Noise budget incomplete
      - Sink thermal noise left out
@@ -117,7 +117,7 @@ the test or run that covers it, with the result where one exists.
      - Summing nodes relax over seconds
      - serious
      - Reset switches on a power-up pulse from bias_gen
-     - startup at every corner: 15.5 us worst, summing nodes included
+     - startup at every corner: 13.9 us worst, summing nodes included
    * - 13
      - Pseudo-resistor current too high for THD
      - 5 pA at 0.35 V
@@ -195,7 +195,7 @@ The table gives the three cases, each with what was done.
      - The switch on each summing node is a pfet_01v8_lvt with its n-well
        on vcmref, so its junction sees no voltage. Superseded by finding 24,
        which showed that junction's conductance magnifying the offset
-     - Own row vsum, op at every corner: 0.17 mV worst, tt
+     - Own row vsum, op at every corner: 0.18 mV worst, ss_cold
 
 4. Review of the first cut
 ==========================
@@ -235,7 +235,7 @@ the fix, and the test or run that covers it, with its result.
        the step. The vbn branch carries 120 uA, so the sinks track the
        PMOS sources at 1 MHz (design notes, 1.16 and 1.30)
      - Step rows met at every corner with the ripple; psrr_cm_1mhz_db
-       20.5 dB (ss_cold) to 26.4 dB (ff_cold) over 30 mismatch samples a
+       21.4 dB (ss_cold) to 25.0 dB (ff_cold) over 30 mismatch samples a
        corner, against the budget's 20 dB
    * - 20
      - Reset switch well on vcmref breaks the unity DC loop
@@ -246,8 +246,8 @@ the fix, and the test or run that covers it, with its result.
        pfet_01v8_lvt pairs with wells on their own sources around 0.44
        Mohm of poly, so no junction runs from a summing node to a fixed
        potential
-     - Own row offset_gain, dc_gain at every corner: 0.9992 to 0.9997.
-       Offset stretch row 3.58 mV at 3 sigma, met
+     - Own row offset_gain, dc_gain at every corner: 0.9993 to 0.9997.
+       Offset stretch row 3.73 mV at 3 sigma, met
    * - 21
      - Slow supply ramp ends the reset too early
      - 1 ms ramp: pup fell at 0.87 to 1.13 V and the summing nodes stayed
@@ -297,7 +297,7 @@ switch at three corners. The table gives each finding with its fix and result.
      - No device of the reset path has a body on a fixed node; each
        switch's well is on its own source, as in the pseudo-resistor
        stack
-     - Own rows vsum (0.17 mV worst) and offset_gain (0.9992 worst) at
+     - Own rows vsum (0.18 mV worst) and offset_gain (0.9993 worst) at
        every corner
    * - 25
      - Reset loop phase margin
@@ -305,7 +305,7 @@ switch at three corners. The table gives each finding with its fix and result.
      - serious
      - 0.44 Mohm of res_high_po in each reset path, with the switches at
        10 to 40 kohm
-     - Own row pm_reset, stb_dm with rst high at every corner: 81.2 deg
+     - Own row pm_reset, stb_dm with rst high at every corner: 81.4 deg
        worst, ff_cold
    * - 26
      - A supply detector window that cannot exist
@@ -314,7 +314,7 @@ switch at three corners. The table gives each finding with its fix and result.
      - serious
      - No detector; the self-timed pulse serves fast ramps and rst serves
        slow ones
-     - Rows startup (15.5 us) and startup_slow (13.4 us) at every corner;
+     - Rows startup (13.9 us) and startup_slow (13.4 us) at every corner;
        the step rows carry the ripple
    * - 27
      - A gain set by the ratio alone leaves the gain row exposed
@@ -332,7 +332,7 @@ switch at three corners. The table gives each finding with its fix and result.
      - Spread over corners cut to 0.003 V/V, common mode from ripple cut
        by 10 dB, layout coupling into the trim path removed (design
        notes, 1.26)
-     - Swing rows at every corner: 1.0 mV (high, ss_hot) and 2.4 mV (low,
+     - Swing rows at every corner: 1.3 mV (high, ss_hot) and 2.3 mV (low,
        ff_cold) left; at least 2.0 mV at every crossing
 
 One claim was not taken: a readiness detector built on a replica of the input
@@ -363,8 +363,8 @@ finding with its fix and result.
        of the swing budget
      - minor
      - vbn branch raised from 80 to 120 uA (design notes, 1.30)
-     - psrr bench at every corner with 30 samples: 20.5 dB worst
-       (ss_cold); swing rows met with 1.0 mV or more
+     - psrr bench at every corner with 30 samples: 21.4 dB worst
+       (ss_cold); swing rows met with 1.3 mV or more
 
 7. Review of the drawn driver and of revision 4
 ===============================================
@@ -396,11 +396,13 @@ runs are `make crossings`.
        and at ss, -20 C, 1.98 V
      - serious
      - Steering well on vdd, 60 uA trim tail with a fixed 14 uA sink on
-       vcmc, 1.41 um lift resistors, larger integrator pair (design notes,
-       1.38)
-     - Crossings at sf and fs, both temperatures, op with 30 samples: 0.7981 to 0.8018 V (sf, -20 C) and 0.7991 to
-       0.8025 V (fs, -20 C, worst); least Vds/Vdsat 1.74 (sf, -20 C); every
-       op and step row met at all ten crossings (design notes, section 3)
+       vcmc, 1.41 um lift resistors, 5 pF integrator (design notes, 1.38
+       and 1.40). Partly open: the common mode over mismatch misses at one
+       skew; three attempts are recorded and the row is pending
+     - Crossings, op with 30 samples at all ten: least Vds/Vdsat 1.74 (sf,
+       -20 C), every op and step row met except the common mode over
+       mismatch at sf, -20 C, 0.7969 V against 0.797 V (design notes,
+       section 3; signoff/pending)
    * - 31
      - Rows depend on an exact reference
      - outp 1.1507 V at ss_cold with the reference at 12 uA
@@ -408,8 +410,9 @@ runs are `make crossings`.
      - No change to the circuit: every step row holds at 9 and 11 uA. The
        datasheet states that range as the one over which the rows were
        measured to hold
-     - Reference run, step at ss_cold and ff_hot at 9 and 11 uA: every row met; highest output 1.1498 V (ss_cold,
-       11 uA), lowest 0.4520 V (ff_hot, 9 uA), settling 361 ns at most
+     - Reference run, step at ss_cold and ff_hot at 9 and 11 uA: every
+       row met; highest output 1.1492 V (ss_cold, 11 uA), lowest 0.4523 V
+       (ff_hot, 9 uA), settling 360 ns at most
    * - 32
      - The model bench starts from a transient operating point
      - "Transient op started" at tt and ss_hot in the model step and sine
@@ -417,7 +420,8 @@ runs are `make crossings`.
      - minor
      - Model states held about a 1 V reference inside the model (design
        notes, 1.32)
-     - Model bench logs of the last CI run read for the message: @@X32@@
+     - Model bench logs of the last CI run read for the message: not in
+       any log at any of the five corners
    * - 33
      - Wake after pd has no margin
      - About 58 pC on vbp from the 10 uA reference: 19.9 us against 20 us at
@@ -425,7 +429,7 @@ runs are `make crossings`.
      - serious
      - Wake assist of about 100 uA on vbp, released above vbp's final value
        (design notes, 1.33)
-     - Own row wake, power_down at every corner (CI): @@X33@@
+     - Own row wake, power_down at every corner (CI): 15.1 us worst (ss_cold), 12.6 us best (ff_cold)
    * - 34
      - Inter-block wire loads would vanish once all blocks are drawn
      - With every leaf drawn, the top level's nets would carry no wire
@@ -450,20 +454,21 @@ runs are `make crossings`.
      - Codes written gain1 gain0; active units n = 1 + (1 - gain0) +
        2 (1 - gain1)
      - step_gain at every corner (CI) and the planted fault bank_bit_swap
-       (bank of two driven from gain0): @@X36@@
+       (the two banks' bits swapped): the fault was caught at all five corners, code 01's ratio
+       reading 0.5000 against 0.7425 to 0.7575
    * - 37
      - Gain targets read against the wrong ratio
      - 4, 3, 2 and 1 times the ratio would give 11.9, 7.96 and 3.98
      - minor
      - Each code's gain is n/4 of the gain at code 00 in the same run
-     - Own rows gain_ratio_01, _10 and _11 at every corner (CI): @@X37@@
+     - Own rows gain_ratio_01, _10 and _11 at every corner (CI): 0.74996, 0.49999 and 0.25001 worst (ff_hot)
    * - 38
      - Full-scale step at code 01
      - 0.467 V takes 0.5 mV of the swing margin
      - minor
      - 0.4667 V
      - step_gain bench; own rows swing_low_gain and swing_high_gain (CI):
-       @@X38@@
+       0.4523 V lowest (ff_cold), 1.1487 V highest (ss_hot)
    * - 39
      - The bank gates are on at code 00
      - The gates are in series with three of four input units there
@@ -477,7 +482,7 @@ runs are `make crossings`.
      - minor
      - Gates of 100 um nfet_01v8_lvt and pfet_01v8_lvt in 10 fingers
        (design notes, 1.35)
-     - Own row tgate at every corner (CI): @@X40@@
+     - Own row tgate at every corner (CI): 176.8 ohm worst (ss_cold)
    * - 41
      - Summing nodes float in power-down
      - With the outputs at 0 V the reset switches have no gate drive

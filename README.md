@@ -63,47 +63,56 @@ With pd high the bias, the common-mode loop and the outputs are pulled off and t
 
 ## 2. Results
 
-The table gives the worst figure over the five corners (typical; slow at 1.62 V, -20 and 85 C; fast at 1.98 V, -20 and 85 C) of the last whole `signoff run signoff/doofold.toml`. In every run fc_ota and cmfb are their extracted layouts (capacitance only) and bias_gen and feedback their schematics with junction areas and estimated wire loads between the blocks. The model rows come from the model bench, which fits model/doofold_ota.va to those runs at each corner. The step bench carries 5 mV at 100 kHz and 5 mV at 1 MHz on the supply throughout.
+The table gives the worst figure over the five corners (typical; slow at 1.62 V, -20 and 85 C; fast at 1.98 V, -20 and 85 C) of the last whole sign-off run, `.ci/run` on a clean clone of commit c486ea4, whose `signoff run signoff/doofold.toml` ended in SIGNOFF PASS. In every run fc_ota and cmfb are their extracted layouts (capacitance only) and bias_gen and feedback their schematics with junction areas and estimated wire loads between the blocks ("extracted core"). The model rows come from the model bench, which fits model/doofold_ota.va to those runs at each corner. The step and step_gain benches carry 5 mV at 100 kHz and 5 mV at 1 MHz on the supply throughout. Every bench ties pd, gain0 and gain1 low, each from its own 1.8 V source through 1 kohm, unless it drives them.
 
 | Row | Limit | Worst figure | Bench and corner | Status |
 |---|---|---|---|---|
 | Closed-loop gain, typical | 3.96 to 4.04 V/V | 3.966 V/V | step, tt | met |
 | Closed-loop gain | 3.96 to 4.04 V/V | 3.964 V/V | step, ff_hot | met |
 | Open-loop DC gain | at least 60 dB | 66.3 dB | ol_gain, ff_hot | met |
-| Settling to 0.1% | at most 500 ns | 337 ns | step, ss_hot | met |
-| Lowest output during the step | at least 0.45 V | 0.4524 V | step, ff_cold | met |
-| Highest output during the step | at most 1.15 V | 1.1490 V | step, ss_hot | met |
-| Differential phase margin | at least 60 deg | 84.8 deg | stb_dm, ff_cold | met |
-| Common-mode phase margin | at least 45 deg | 63.2 deg | stb_cm, ff_cold | met |
-| VDD rejection at 100 kHz | at least 46 dB | 60.6 dB | psrr, ff_cold, 30 mismatch samples a corner | met |
+| Settling to 0.1% | at most 500 ns | 395 ns | step, ss_hot | met |
+| Lowest output during the step | at least 0.45 V | 0.4523 V | step, ff_cold | met |
+| Highest output during the step | at most 1.15 V | 1.1487 V | step, ss_hot | met |
+| Differential phase margin | at least 60 deg | 85.1 deg | stb_dm, ff_cold | met |
+| Common-mode phase margin | at least 45 deg | 66.8 deg | stb_cm, ff_cold | met |
+| VDD rejection at 100 kHz | at least 46 dB | 60.8 dB | psrr, ff_cold, 30 mismatch samples a corner | met |
 | Input-referred noise, 10 Hz to 100 kHz | at most 15 uVrms | 13.0 uVrms | noise, ff_hot | met |
-| Power | at most 1.2 mW | 0.887 mW | power, tt | met |
-| Least Vds/Vdsat | at least 1.5 | 1.67 | op, ff_hot | met |
-| Fold ratio | 1.5 to 2.0 | 1.934 to 1.947 | op, ff_cold and ss_cold | met |
-| Output common mode at rest | 0.79 to 0.81 V | 0.8001 V | op, ff_hot | met |
-| Start-up | at most 50 us | 15.5 us | startup, ss_cold | met |
-| Model settling against transistors | at most 15% | 6.7% | model, ss_hot, model against transistors | met |
-| Output offset, 3 sigma (stretch) | within 10 mV | 3.58 mV | offset, tt, 30 samples | met, gates nothing |
-| THD on the model (stretch) | at most -70 dBc | -76.0 dBc | model, ss_hot, model | met, gates nothing |
-| Summing node against output common mode (own row) | at most 50 mV | 0.17 mV | op, tt | met |
-| Start-up with mismatch (own row) | at most 50 us | 13.9 us | startup, tt, 5 samples | met |
-| Offset gain (own row) | 0.9 to 1.1 V/V | 0.9992 V/V | dc_gain, ss_cold | met |
-| Phase margin in reset (own row) | at least 45 deg | 81.2 deg | stb_dm with rst high, ff_cold | met |
+| Power | at most 1.2 mW | 0.961 mW | power, tt | met |
+| Least Vds/Vdsat | at least 1.5 | 1.92 | op, ss_cold | met |
+| Fold ratio | 1.5 to 2.0 | 1.934 to 1.947 | op, ff_hot and ss_cold | met |
+| Output common mode at rest | 0.79 to 0.81 V | 0.8001 V | op, ss_cold | met |
+| Start-up | at most 50 us | 13.9 us | startup, ss_cold | met |
+| Model settling against transistors | at most 15% | 6.8% | model, ss_hot, model against transistors | met |
+| Output offset, 3 sigma (stretch) | within 10 mV | 3.73 mV | offset, tt, 30 samples | met, gates nothing |
+| THD on the model (stretch) | at most -70 dBc | -75.7 dBc | model, ss_hot, model | met, gates nothing |
+| Summing node against output common mode (own row) | at most 50 mV | 0.18 mV | op, ss_cold | met |
+| Start-up with mismatch (own row) | at most 50 us | 11.6 us | startup, tt, 5 samples | met |
+| Offset gain (own row) | 0.9 to 1.1 V/V | 0.9993 V/V | dc_gain, ff_cold | met |
+| Phase margin in reset (own row) | at least 45 deg | 81.4 deg | stb_dm with rst high, ff_cold | met |
 | Ready after a 1 ms supply ramp (own row) | at most 50 us | 13.4 us | startup_slow, ss_cold | met |
-| Ready after a late input common mode (own row) | at most 50 us | 13.4 us | reset, ss_cold | met |
-| Output common mode, 3 sigma (own row) | 0.797 to 0.803 V | 0.7976 to 0.8029 V | op, tt, 30 samples | met |
-| Settling of the model (own row) | at most 500 ns | 314 ns | model, ss_hot, model | met |
+| Ready after a late input common mode (own row) | at most 50 us | 13.5 us | reset, ss_cold | met |
+| Output common mode, 3 sigma (own row) | 0.797 to 0.803 V | 0.7976 to 0.8023 V | op, tt, 30 samples | met |
+| Settling of the model (own row) | at most 500 ns | 368 ns | model, ss_hot, model | met |
+| Gain ratio, code 01 (own row) | 0.7425 to 0.7575 | 0.74996 | step_gain, ff_hot | met |
+| Gain ratio, code 10 (own row) | 0.495 to 0.505 | 0.49999 | step_gain, ff_hot | met |
+| Gain ratio, code 11 (own row) | 0.2475 to 0.2525 | 0.25001 | step_gain, ff_hot | met |
+| Settling at codes 01, 10 and 11 (own row) | at most 500 ns | 394 ns | step_gain, ss_hot | met |
+| Lowest output at codes 01, 10 and 11 (own row) | at least 0.45 V | 0.4523 V | step_gain, ff_cold | met |
+| Highest output at codes 01, 10 and 11 (own row) | at most 1.15 V | 1.1487 V | step_gain, ss_hot | met |
+| Bank gate on resistance (own row) | at most 200 ohm | 176.8 ohm | tgate, ss_cold | met |
+| Supply current with pd high (own row) | at most 1 uA | 0.209 uA | power_down, ff_hot | met |
+| Ready after pd falls (own row) | at most 20 us | 15.1 us | power_down, ss_cold | met |
 
-The drawn blocks have their own configurations, and both reach SIGNOFF PASS with zero DRC errors and an LVS match. The next table gives their rows and areas from the last runs of `signoff run signoff/fc_ota.toml` and `signoff run signoff/cmfb.toml`.
+The planted faults feedback_polarity, bias_unit_width and bank_bit_swap (the two banks' gain bits swapped) were each caught in that run; bank_bit_swap read a code 01 ratio of 0.5000 at all five corners. The drawn blocks have their own configurations, and both reach SIGNOFF PASS with zero DRC errors and an LVS match. The next table gives their rows and areas from the same run of `signoff run signoff/fc_ota.toml` and `signoff run signoff/cmfb.toml`.
 
 | Block | Row | Limit | Worst figure (extracted) | Area |
 |---|---|---|---|---|
 | fc_ota | Open-loop DC gain, fc_ota_gain bench | at least 60 dB | 66.3 dB, ff_hot | 20633 um2 |
-| cmfb | Common-mode phase margin, stb_cm bench | at least 45 deg | 63.4 deg, ff_cold | 87549 um2 |
+| cmfb | Common-mode phase margin, stb_cm bench | at least 45 deg | 67.0 deg, ff_cold | 136675 um2 |
 
-The swing rows keep 1.0 mV (high, ss_hot) and 2.4 mV (low, ff_cold) and the gain row 0.004 V/V. The output common mode at 1 MHz sits 20.5 dB (ss_cold) to 26.4 dB (ff_cold) under the supply ripple over the 30 mismatch samples of each corner (psrr bench, psrr_cm_1mhz_db, printed only), against the 20 dB that the swing budget counts on. The OTA's gain with the outputs held at 0.45 and 1.15 V is 62.2 dB at ss_hot and 65.2 dB at ss_cold (ol_gain, gain_swing_db). `make crossings` ran op and step at six crossings of supply, temperature and passives with the drawn blocks, and every row held there (doc/design_notes.rst, section 3).
+The input-referred noise at codes 01, 10 and 11 is 15.5, 23.1 and 46.2 uVrms at tt and 17.3, 25.9 and 51.7 uVrms at ff_hot (noise bench, printed only, no row). `make crossings` ran op and step at ten crossings of supply, temperature, passives and the sf and fs process skews, and the step with the reference at 9 and 11 uA at ss_cold and ff_hot; every row held except the output common mode over 30 mismatch samples at sf, -20 C, 0.7969 V against its own 0.797 V limit, which stands in signoff/pending (doc/design_notes.rst, section 3).
 
-signoff/pending, which CI prints, holds no open row: every row of the specification is met and every part is built, so the last run of each configuration ends in SIGNOFF PASS. doc/datasheet.rst gives every figure with its source, the model's fitted parameters at each corner, the swing under mismatch, the area and the sizing.
+signoff/pending, which CI prints, holds one open row, of the crossing runs outside CI: the output common mode over 30 mismatch samples misses its own 0.797 V limit by 0.11 mV at sf, -20 C. Its three attempts are in doc/attempts/. No row of signoff/ is open, and the last run of each configuration there ends in SIGNOFF PASS. The last `.ci/run` took 29 min on 8 cores, over the 15 min aimed at. Summed from the run folders' times, the psrr bench's 150 mismatch runs took about 3000 s of run time, the 1 ms start-up about 800 s and step_gain about 700 s, and the model bench under the bias_unit_width fault ran for 10 min. doc/datasheet.rst gives every figure with its source, the modes, the model's fitted parameters at each corner, the swing under mismatch, the area and the sizing.
 
 ## 3. Use
 
@@ -117,8 +126,8 @@ The tests:
 
     make test
 
-`make layout` draws fc_ota and cmfb under build/layout, `make model` compiles the OTA model to build/model, and `make signoff` builds both if needed and runs the whole sign-off of every configuration in signoff/. Outside CI, `make crossings` runs op and step at the range crossings, `make mismatch` runs the step over 30 mismatch samples, `make sizing` writes doc/sizing_report.txt and `make plots` the datasheet's plots. `.ci/run` builds, signs off and tests from a clean clone.
+`make layout` draws fc_ota and cmfb under build/layout, `make model` compiles the OTA model to build/model, and `make signoff` builds both if needed and runs the whole sign-off of every configuration in signoff/. Outside CI, `make crossings` runs op and step at the range crossings and process skews and the step with the reference moved, `make mismatch` runs the step over 30 mismatch samples, `make sizing` writes doc/sizing_report.txt and `make plots` the datasheet's plots. `.ci/run` builds, signs off and tests from a clean clone.
 
 ## 4. Documents
 
-doc/datasheet.rst is the driver's datasheet. doc/design_review.rst holds the reviews of the plan and the tests or runs that cover each finding. doc/design_notes.rst keeps each design failure met so far with its cause and fix, and the results of the crossing runs. doc/fc_ota_layout.png and doc/cmfb_layout.png show the drawn blocks; layout/picture.py makes them from the GDS under build/layout.
+doc/datasheet.rst is the driver's datasheet. doc/design_review.rst holds the reviews of the plan and the tests or runs that cover each finding. doc/design_notes.rst keeps each design failure met so far with its cause and fix, and the results of the crossing runs. doc/attempts/ keeps the recorded attempts at a row still missed, one a file. doc/fc_ota_layout.png and doc/cmfb_layout.png show the drawn blocks; layout/picture.py makes them from the GDS under build/layout.
