@@ -435,10 +435,11 @@ runs are `make crossings`.
      - With every leaf drawn, the top level's nets would carry no wire
      - serious
      - None in this revision: bias_gen and feedback stay schematic, so
-       netlist/wire_loads.spice keeps every net between blocks. The drawing
-       of those blocks must keep the nets between blocks in that file
-     - Read of netlist/wire_loads.spice and the configurations: every net
-       between blocks is there
+       netlist/wire_loads.spice keeps its estimates. The drawing of those
+       blocks must keep the nets between blocks in that file
+     - Read of netlist/wire_loads.spice: the summing nodes, outputs, vcmc
+       and the five bias lines carry their estimates; the static nets pup,
+       pd, gain0, gain1 and vcmref carry none
    * - 35
      - n-well diodes on the summing nodes are in no run
      - About 0.085 pA at 85 C for a 5 um2 well, a third of the stack's

@@ -51,10 +51,11 @@ set xmpd  {1      0.5   1}
 set xmsk  {56     4     4}
 
 # Passive sizes: resistor strip length (um), strips of one snake body and
-# strip width (um), MIM side (um). Magic extracts a snake as one resistor whose length is the strips'
-# sum less a little at the ends and bends, so the schematic carries the
-# extracted length. The kit's MIM generator stops at 30 um a side, so the
-# 49.8 um integrator capacitor is four units of half the side.
+# strip width (um), MIM side (um). Magic extracts a snake as one resistor whose
+# length is the strips' sum less a little at the ends and bends, so the
+# schematic carries the extracted length. The kit's MIM generator stops at
+# 30 um a side, so the 49.8 um integrator capacitor is four units of half the
+# side.
 set xrgp  {45.60  12    1.41}
 set xrgn  {45.60  12    1.41}
 set xrgr  {45.60  12    1.41}

@@ -55,8 +55,8 @@ xmdc  vcmc   vcmc   vss    vss    sky130_fd_pr__nfet_01v8     l=4      w=120    
 * integrating trim
 * A slow second path integrates the same error on xcti and steers up to
 * 60 uA into the vcmc diode. It removes the static common-mode error that the
-* fast path leaves. Its 0.25 uA tail and 5 pF put its loop near 180 kHz, an
-* octave under the fast loop's 1.5 MHz, with 60 degrees at ff_cold; with the
+* fast path leaves. Its 0.25 uA tail and 5 pF put its loop near 170 kHz, an
+* octave under the fast loop's 1.5 MHz, with 63 degrees at ff_cold; with the
 * 60 uA tail, 2 pF left it 10 degrees and the common mode rang at 170 kHz after
 * every wake. The steering pair compares vi with dm, so the integrator rests
 * with its mirror balanced. The integrator's input error grows with the pair's

@@ -128,8 +128,14 @@ def test_startup_never_ready(run_bench):
     ("reset", "double_reset_pup.spice", 10),
     ("reset", "double_reset_late_sump.spice", 15),
     ("reset", "double_reset_relapse.spice", 21.0005),
+    ("power_down", "double_pd_supply.spice", 12.0005),
+    ("power_down", "double_pd_wake_pup.spice", 12.0005),
+    ("power_down", "double_pd_wake_cm.spice", 9.9),
+    ("power_down", "double_pd_wake_sumn.spice", 7.0005),
+    ("power_down", "double_pd_relapse.spice", 16.0005),
 ])
-def test_ready_after_reset(run_bench, bench, double, ready_us):
+def test_ready_after_release(run_bench, bench, double, ready_us):
+    # from the fall of rst, or of pd for power_down
     result = run_bench(bench, double)
     assert value(result, "ready_us") == pytest.approx(ready_us, abs=0.05)
 
@@ -233,18 +239,6 @@ def test_power_down_current_before_window(run_bench):
     # 20 uA after pd rises and 50 uA while the inputs are up, both over before the window
     result = run_bench("power_down", "double_pd_early_current.spice")
     assert value(result, "idd_pd_ua") == pytest.approx(0.2, rel=0.01)
-
-
-@pytest.mark.parametrize("double, ready_us", [
-    ("double_pd_supply.spice", 12.0005),
-    ("double_pd_wake_pup.spice", 12.0005),
-    ("double_pd_wake_cm.spice", 9.9),
-    ("double_pd_wake_sumn.spice", 7.0005),
-    ("double_pd_relapse.spice", 16.0005),
-])
-def test_power_down_wake_time(run_bench, double, ready_us):
-    result = run_bench("power_down", double)
-    assert value(result, "ready_us") == pytest.approx(ready_us, abs=0.05)
 
 
 @pytest.mark.parametrize("double", [
