@@ -10,6 +10,7 @@ MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCH          ?= step
 CORNER         ?= tt
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+JOBS           ?= 15
 
 .PHONY: all build layout model bench signoff crossings mismatch sizing plots test clean
 
@@ -47,8 +48,19 @@ bench: layout model
 	signoff sim signoff/doofold.toml $(BENCH) --corner $(CORNER)
 
 # whole sign-off of every configuration
+# The configurations run side by side, each into its own log, printed in turn.
+# signoff splits its cores evenly among a configuration's planted faults, so
+# 15 lets each of doofold's three faults run its five corners at once.
 signoff: layout model
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/signoff; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); jobs=2; \
+		[ $$name = doofold ] && jobs=$(JOBS); \
+		signoff run -j $$jobs $$config > build/signoff/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # op and step at the range crossings and skews, and the step with the
 # reference moved, outside CI

@@ -6,6 +6,7 @@ noise bench: input-referred noise from 10 Hz to 100 kHz
 * device under test
 .include ../netlist/doofold.spice
 xdut  vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1 doofold
+.include nodesets.spice
 
 .control
 * closed-loop gain in the band

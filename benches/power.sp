@@ -6,6 +6,7 @@ power bench: supply power of the driver at rest
 * device under test
 .include ../netlist/doofold.spice
 xdut  vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1 doofold
+.include nodesets.spice
 
 .control
 save vsrc vsup#branch

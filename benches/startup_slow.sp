@@ -22,13 +22,20 @@ rpd   pdsrc  pd     1k
 .include loads.spice
 .include inputs.spice
 
+* step limit after the release
+* The ramp under reset runs with steps up to 1 us. This triangle, on a node
+* of its own, puts a breakpoint every 100 ns from the fall of rst, so the
+* ready time keeps its 100 ns resolution.
+vtick tick   vss    pulse(0 1 1.2m 100n 100n 0 200n)
+rtick tick   vss    1meg
+
 * device under test
 .include ../netlist/doofold.spice
 xdut  vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1 doofold
 
 .control
 save outp outn vdd xdut.sump xdut.sumn xdut.pup
-tran 100n 1.28m 0 100n
+tran 100n 1.28m 0 1u
 
 * ready when every condition holds and the reset has ended
 let vocm  = (v(outp) + v(outn)) / 2

@@ -27,6 +27,7 @@ rsn   sign   inn    1k
 * device under test
 .include ../netlist/doofold.spice
 xdut  vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1 doofold
+.include nodesets.spice
 
 .control
 save outp outn

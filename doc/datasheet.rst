@@ -657,7 +657,9 @@ comparison, from the last sign-off run, are given below.
      - -77.3
 
 The THD comes from a 5 ms record of the model in the transistor feedback
-network, over its last four periods and ten harmonics. Its distortion is the
+network, over its last four periods and ten harmonics, with a quiet supply:
+the specification's THD row carries no ripple, and the step bench's ripple
+tones fall on no harmonic bin (design notes, 1.43). Its distortion is the
 model's gain compression towards the swing limits, fitted from the OTA's gain
 with its outputs held at 0.45 and 1.15 V; the pseudo-resistors and reset paths
 are transistors in that run.

@@ -477,6 +477,58 @@ leakage of the 240 um tail xmjt at 1.98 V and 85 C into the steering pair, not
 a node still settling. The row's limit is 1 uA, so no change was made; a pull of
 jt to vdd in power-down would remove it and needs a pd complement in cmfb.
 
+1.42 Model bench outside the kit's compatibility mode
+----------------------------------------------------
+
+The model bench wrote its own .spiceinit into each run folder. That file
+shadowed the one signoff gives its runs, so every transistor and model deck of
+the bench ran without ngbehavior=hsa ("No compatibility mode selected" in the
+logs of the last whole sign-off run) and took 10 s to read the kit instead of
+1.5 s. fit.py now leaves signoff's initialisation in force and fails a deck
+whose log lacks the mode. With the mode, the settling error read 3.89% against
+3.90% and the model's settling 337.0 ns against 336.8 ns (model, ss_cold,
+extracted core).
+
+1.43 A sign-off run of 29 min
+-----------------------------
+
+The last whole `.ci/run` took 29 min on 8 cores, against 15 min. Summed from its
+run folders, the psrr bench's 150 runs took 3000 s, the model bench 1280 s,
+startup_slow 810 s and step_gain 690 s, and each planted fault ran on two cores
+while the others stood idle. Four causes were found, each read from a run of
+one deck at one corner:
+
+* Every operating point of the driver failed its direct solve and took
+  ngspice's gmin stepping, about 3 s a solve, and the psrr deck solved three
+  times a run. benches/nodesets.spice now gives guesses for the outputs,
+  summing nodes and bias lines, included by op, offset, noise, power, psrr,
+  step and step_gain; psrr's supply and 1 MHz figures share one AC analysis.
+  A psrr run took 1.8 s against 10.3 s (tt, sample 1). Over 90 psrr samples at
+  tt, ss_cold and ff_hot the figure moved by 0.08 dB at most, the worst by
+  0.006 dB; the common mode over 30 samples at tt by 1.4 uV at 3 sigma; the
+  offset at 3 sigma from 3.734 to 3.723 mV; the summing-node deviation by
+  0.15 mV and the fold ratio by 0.005 at ff_cold. These moves are of the size
+  that the operating point's own tolerances give: at tt the summing-node
+  deviation read 35 to 236 uV with and without guesses and with the step
+  bench's tolerances.
+* The 1 MHz supply ripple set 156 000 time points in the model's 5 ms sine
+  run, 113 s at ss_cold. The specification's THD row carries no ripple and
+  its tones fall on no harmonic bin; without it the run takes 11 s and the
+  THD read -85.1808 dBc against -85.1803 dBc (model, ss_cold).
+* startup_slow stepped at 100 ns through the whole 1 ms ramp, 102 s at
+  ss_cold. The ramp now runs with steps up to 1 us, and a triangle on a node of
+  its own puts a breakpoint every 100 ns from the fall of rst. The run takes
+  18 s, and the ready time read 13.64 us against 13.42 us at ss_cold and
+  12.64 us against 12.42 us at tt.
+* signoff splits a configuration's cores evenly among its planted faults, so
+  with 8 cores each of the three faults ran two corners at a time and the
+  model bench under bias_unit_width ran for 10 min. `make signoff` now runs
+  doofold with 15 jobs, so that each fault runs its five corners at once, and
+  runs the three configurations side by side.
+
+pytest ran the step_gain deck around one test double three times, 19 s each;
+the three tests now read one run.
+
 2. Open problems
 ================
 

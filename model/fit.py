@@ -12,8 +12,10 @@ operating points there with the outputs pinned for the swing limits, noise
 there for the input noise, and the step bench, a large step, for the slew rate
 and the settling time. The model then runs in the
 step bench and in a 1 kHz sine bench, both with the transistor feedback
-network, the same loads, ripple and source. Every figure is printed as
-`name = number`.
+network, the same loads and source. The sine run leaves out the step bench's
+supply ripple: the specification's THD row has none, its tones fall on no
+harmonic bin, and its 1 MHz tone cost 156 000 time points. Every figure is
+printed as `name = number`.
 """
 
 import cmath
@@ -236,6 +238,9 @@ def inline(path, model):
                 lines += inline(MODEL_TOP if model else target, model)
             elif target.name in BLOCKS and target.parent.name == "netlist":
                 continue
+            elif target.name == "nodesets.spice" and model:
+                # The guesses name bias nets that the model's top level lacks.
+                continue
             else:
                 lines += inline(target, model)
         elif words and words[0].lower() == ".end":
@@ -277,12 +282,18 @@ def write_deck(folder, name, body, control, model=None):
 
 
 def run(deck):
-    (deck.parent / ".spiceinit").write_text("set num_threads=1\n")
+    """One ngspice run, under the initialisation that signoff gives its own runs.
+
+    A .spiceinit in the run folder would shadow signoff's, and with it the
+    kit's compatibility mode, so the log must show that mode.
+    """
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True, timeout=1800)
     log = done.stdout + done.stderr
     (deck.parent / f"{deck.stem}.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?im)^\s*error|fatal|simulation interrupted|singular matrix", log):
         raise FitError(f"ngspice failed on {deck.name}; see {deck.parent / (deck.stem + '.log')}")
+    if not re.search(r"(?m)^Note: Compatibility modes selected: hs a", log):
+        raise FitError(f"ngspice ran {deck.name} without the kit's compatibility mode; see {deck.parent / (deck.stem + '.log')}")
     return log
 
 
@@ -397,14 +408,24 @@ def step(folder, name, model=None):
     return found["settle_ns"][0], time, vod
 
 
-def sine(folder, model):
-    """The model driver at 1.4 Vpp differential output and 1 kHz, on the transistor feedback network."""
-    body = bench_body("step", True)
+def sine_body(text=None):
+    """The step bench's body for the model, with a 1 kHz sine at the input and a quiet supply."""
+    body = bench_body("step", True) if text is None else text
     amplitude = 1.4 / 2 / 4 / 2
     for source, sign in (("vinp", 1), ("vinn", -1)):
         body, count = re.subn(rf"(?im)^({source}\s+\S+\s+\S+)\s+pwl\(.*\)\s*$", rf"\1 sin(0.8 {sign * amplitude:g} {SINE_HZ:g})", body)
         if count != 1:
             raise FitError(f"benches/step.sp no longer drives the input through {source}")
+    for source in ("vr100", "vr1m"):
+        body, count = re.subn(rf"(?im)^({source}\s+\S+\s+\S+)\s+sin\(.*\)\s*$", r"\1 dc 0", body)
+        if count != 1:
+            raise FitError(f"benches/step.sp no longer carries its ripple in {source}")
+    return body
+
+
+def sine(folder, model):
+    """The model driver at 1.4 Vpp differential output and 1 kHz, on the transistor feedback network, without ripple."""
+    body = sine_body()
     periods = SINE_PERIODS + 1
     control = f""".control
 set wr_singlescale

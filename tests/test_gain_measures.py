@@ -24,8 +24,8 @@ def ratio_passes(code, number):
 
 # step_gain
 
-def test_step_gain_known_codes(run_bench):
-    result = run_bench("step_gain", "double_gain_code.spice")
+def test_step_gain_known_codes(run_bench_once):
+    result = run_bench_once("step_gain", "double_gain_code.spice")
     for code, gain in [("00", 4), ("01", 3), ("10", 2), ("11", 1)]:
         assert value(result, f"gain_{code}_vv") == pytest.approx(gain, abs=1e-3)
     for code, ratio in [("01", 0.75), ("10", 0.5), ("11", 0.25)]:
@@ -33,16 +33,16 @@ def test_step_gain_known_codes(run_bench):
         assert ratio_passes(code, value(result, f"ratio_{code}"))
 
 
-def test_step_gain_settling_by_code(run_bench):
+def test_step_gain_settling_by_code(run_bench_once):
     # time constants of 20, 30 and 40 ns at codes 01, 10 and 11
-    result = run_bench("step_gain", "double_gain_code.spice")
+    result = run_bench_once("step_gain", "double_gain_code.spice")
     expected = [settle_ns(tau) for tau in (20e-9, 30e-9, 40e-9)]
     assert values(result, "settle_ns", 3) == pytest.approx(expected, rel=0.01)
 
 
-def test_step_gain_full_scale_swing(run_bench):
+def test_step_gain_full_scale_swing(run_bench_once):
     # each code's full-scale step takes both outputs from 0.45 V to 1.15 V
-    result = run_bench("step_gain", "double_gain_code.spice")
+    result = run_bench_once("step_gain", "double_gain_code.spice")
     assert values(result, "vout_min_v", 6) == pytest.approx([0.45] * 6, abs=1e-3)
     assert values(result, "vout_max_v", 6) == pytest.approx([1.15] * 6, abs=1e-3)
 

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -178,6 +179,49 @@ def test_bench_outside_signoff_fails():
     assert done.returncode != 0
     assert "SIGNOFF_HEADER is not set" in done.stderr
     assert "settle_error_pct" not in done.stdout
+
+
+# ngspice runs of the bench
+
+def small_deck(tmp_path):
+    deck = tmp_path / "small.sp"
+    deck.write_text("small deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    return deck
+
+
+@pytest.mark.parametrize("init, passes", [
+    ("set num_threads=1\nset ngbehavior=hsa\n", True),
+    ("set num_threads=1\n", False),
+])
+def test_run_needs_the_kit_mode(tmp_path, monkeypatch, init, passes):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    (tmp_path / "init").mkdir()
+    (tmp_path / "init" / ".spiceinit").write_text(init)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "init"))
+    monkeypatch.setenv("HOME", str(tmp_path))
+    deck = small_deck(tmp_path)
+    if passes:
+        assert "v(a) = 1" in fit.run(deck).replace("1.000000e+00", "1")
+    else:
+        with pytest.raises(fit.FitError, match="compatibility mode"):
+            fit.run(deck)
+
+
+def test_sine_body_quiet_supply_and_sine():
+    body = fit.sine_body()
+    assert re.search(r"(?m)^vinp\s+\S+\s+\S+\s+sin\(0\.8 0\.0875 1000\)$", body)
+    assert re.search(r"(?m)^vinn\s+\S+\s+\S+\s+sin\(0\.8 -0\.0875 1000\)$", body)
+    assert re.search(r"(?m)^vr100\s+\S+\s+\S+\s+dc 0$", body)
+    assert re.search(r"(?m)^vr1m\s+\S+\s+\S+\s+dc 0$", body)
+    assert not re.search(r"(?m)^vin[pn]\s.*pwl\(", body)
+    assert ".nodeset" not in body
+
+
+def test_sine_body_without_ripple_source_fails():
+    text = re.sub(r"(?m)^vr1m .*$", "vr1m  vr2    0      dc 0", fit.bench_body("step", True))
+    with pytest.raises(fit.FitError, match="vr1m"):
+        fit.sine_body(text)
 
 
 # the compiled model against its own parameters
