@@ -174,7 +174,7 @@ decoupling. In the step bench it carries 5 mV peak at 100 kHz and 5 mV peak at
 The table gives every row of the specification with its limit, its worst value
 over the corners and its source. All transistor figures come from the last whole
 run of `signoff run signoff/doofold.toml` (`.ci/run` on a clean clone of commit
-c486ea4, SIGNOFF PASS), in which fc_ota and cmfb are their
+73f3f2d, SIGNOFF PASS), in which fc_ota and cmfb are their
 extracted layouts (capacitance) and bias_gen and the feedback network their
 schematics with junction areas and estimated wire loads between blocks
 ("extracted core" below). Model figures come from the model bench of the same
@@ -237,8 +237,8 @@ run, fitted at each corner to that corner's extracted-core runs.
      - op, ss_cold, extracted core
    * - Fold ratio
      - 1.5 to 2.0
-     - 1.934 to 1.947
-     - op, ff_hot and ss_cold, extracted core
+     - 1.931 to 1.947
+     - op, ff_cold and ss_cold, extracted core
    * - Output common mode at rest
      - 0.79 to 0.81 V
      - 0.8001 V
@@ -249,15 +249,15 @@ run, fitted at each corner to that corner's extracted-core runs.
      - startup, ss_cold, extracted core
    * - Model settling against the transistors
      - at most 15%
-     - 6.8%
+     - 6.7%
      - model bench, ss_hot, model against extracted core
    * - Output offset, 3 sigma (stretch)
      - within 10 mV
-     - 3.73 mV
+     - 3.72 mV
      - offset, tt, 30 mismatch samples, extracted core
    * - THD at 1.4 Vpp and 1 kHz (stretch)
      - at most -70 dBc
-     - -75.7 dBc
+     - -75.6 dBc
      - model bench, ss_hot, model
 
 The design adds its own rows, which the next table gives from the same run.
@@ -271,7 +271,7 @@ The design adds its own rows, which the next table gives from the same run.
      - Source and run
    * - Summing node against output common mode at rest
      - at most 50 mV
-     - 0.18 mV
+     - 0.29 mV
      - op, ss_cold, extracted core
    * - Start-up with mismatch
      - at most 50 us
@@ -279,7 +279,7 @@ The design adds its own rows, which the next table gives from the same run.
      - startup, tt, 5 samples, extracted core
    * - Differential output per volt of OTA input offset
      - 0.9 to 1.1 V/V
-     - 0.9993 V/V
+     - 0.9992 V/V
      - dc_gain, ff_cold, extracted core
    * - Differential phase margin with rst high
      - at least 45 deg
@@ -287,7 +287,7 @@ The design adds its own rows, which the next table gives from the same run.
      - stb_dm, ff_cold, extracted core
    * - Ready after a 1 ms supply ramp under rst
      - at most 50 us
-     - 13.4 us
+     - 13.6 us
      - startup_slow, ss_cold, extracted core
    * - Ready after a late input common mode and a reset
      - at most 50 us
@@ -375,10 +375,10 @@ samples at tt (`make mismatch`, extracted core); these figures gate nothing.
 Under mismatch the lowest output reaches 0.3 mV beyond its limit at worst, which
 the converter's input range must allow for.
 
-The untrimmed differential output offset is 3.73 mV at 3 sigma and the output
+The untrimmed differential output offset is 3.72 mV at 3 sigma and the output
 common mode 0.7976 to 0.8023 V at 3 sigma at tt (section 5); at the sf skew at
 -20 C the common mode reaches 0.7969 V (design notes, section 3). The DC gain
-from an OTA input offset to the output is 0.9993 to 0.9997 at every corner, because no
+from an OTA input offset to the output is 0.9992 to 0.9997 at every corner, because no
 junction leaks a summing node to a fixed potential.
 
 7. Reset and start-up
@@ -393,8 +393,8 @@ feedback capacitor is emptied. The user releases the driver in this order:
 
 1. Hold rst high while VDD ramps, until VDD, iref, vcmref and the input common
    mode have settled.
-2. Hold the stage ahead idle and release rst. The driver is ready 11.4 to
-   13.4 us later (startup_slow, every corner).
+2. Hold the stage ahead idle and release rst. The driver is ready 11.6 to
+   13.6 us later (startup_slow, every corner).
 3. Assert rst again for at least 10 us whenever the input common mode has
    moved. A common-mode move without a reset shifts the summing nodes by two
    thirds of it and can cut the input pair off for seconds.
@@ -499,7 +499,7 @@ extracted core (last whole sign-off run).
      - 3.9662
      - 1 (reference)
      - 394.7 (step bench), ss_hot
-     - 11.65
+     - 11.64
      - 13.04
    * - 01
      - 3
@@ -507,7 +507,7 @@ extracted core (last whole sign-off run).
      - 2.9746
      - 0.74996, ff_hot
      - 393.5, ss_hot
-     - 15.46
+     - 15.45
      - 17.30
    * - 10
      - 2
@@ -515,7 +515,7 @@ extracted core (last whole sign-off run).
      - 1.9831
      - 0.49999, ff_hot
      - 392.9, ss_hot
-     - 23.14
+     - 23.11
      - 25.89
    * - 11
      - 1
@@ -523,7 +523,7 @@ extracted core (last whole sign-off run).
      - 0.9915
      - 0.25001, ff_hot
      - 390.3, ss_hot
-     - 46.19
+     - 46.14
      - 51.69
 
 The own rows hold each ratio within 1% of n/4, the settling at 500 ns or less
@@ -559,7 +559,8 @@ input noise, and the driver's step, a large step, for the slew rate, which it
 reads after the input edge's feed-forward kick, where the OTA slews its real
 load. It then runs the model in the driver's transistor
 feedback network with the same loads, ripple and source, and compares its
-settling with the transistor step at that corner. The fitted parameters and the
+settling with the transistor step at that corner; the 1 kHz sine run for the
+THD has a quiet supply. The fitted parameters and the
 comparison, from the last sign-off run, are given below.
 
 .. list-table::
@@ -573,28 +574,28 @@ comparison, from the last sign-off run, are given below.
      - ff_hot
    * - DC gain (dB)
      - 67.0
-     - 67.3
+     - 67.2
      - 67.0
      - 66.6
      - 66.3
    * - Gain at 0.45 and 1.15 V out (dB)
      - 64.8
      - 65.2
-     - 62.2
+     - 62.1
      - 65.2
-     - 62.6
+     - 62.7
    * - Dominant pole (kHz)
      - 17.4
      - 16.1
      - 14.3
      - 22.0
-     - 19.6
+     - 19.5
    * - Second pole (MHz)
      - 71.4
-     - 69.9
-     - 66.1
-     - 73.5
-     - 68.3
+     - 70.0
+     - 66.3
+     - 73.3
+     - 68.0
    * - Doublet zero and pole (MHz)
      - 2.40, 2.52
      - 1.87, 1.94
@@ -615,19 +616,19 @@ comparison, from the last sign-off run, are given below.
      - 0.090, 1.645
    * - Input capacitance (fF)
      - 559
-     - 527
-     - 586
+     - 526
+     - 585
      - 540
-     - 606
+     - 607
    * - White noise (nV/rtHz), flicker corner (kHz)
      - 17.5, 9.1
-     - 15.7, 10.7
+     - 15.8, 10.7
      - 19.4, 7.6
      - 15.8, 11.0
      - 19.6, 7.7
    * - Common mode per volt of supply (dB)
      - -24.1
-     - -21.3
+     - -21.4
      - -22.3
      - -24.7
      - -23.7
@@ -646,15 +647,15 @@ comparison, from the last sign-off run, are given below.
    * - Settling error (%)
      - 1.0
      - 3.9
-     - 6.8
+     - 6.7
      - 2.3
      - 3.6
    * - THD, 1.4 Vpp at 1 kHz (dBc)
      - -84.0
-     - -85.2
-     - -75.7
-     - -87.4
-     - -77.3
+     - -85.1
+     - -75.6
+     - -87.6
+     - -77.5
 
 The THD comes from a 5 ms record of the model in the transistor feedback
 network, over its last four periods and ten harmonics, with a quiet supply:

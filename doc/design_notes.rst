@@ -527,7 +527,10 @@ one deck at one corner:
   runs the three configurations side by side.
 
 pytest ran the step_gain deck around one test double three times, 19 s each;
-the three tests now read one run.
+the three tests now read one run. The next `.ci/run` on a clean clone (commit
+73f3f2d) took 11 min 23 s on 8 cores: doofold's rows 454 s, its three faults
+178 s with each fault's five corners at once, and pytest 24 s, with every
+configuration in SIGNOFF PASS.
 
 2. Open problems
 ================
@@ -550,7 +553,6 @@ repairs are built. These remain open:
 3. The n-well diodes on the summing nodes (design review, finding 35) are in
    no run yet. They belong to the drawing of bias_gen and the feedback
    network.
-4. `.ci/run` takes 29 min on 8 cores, against the 15 min aimed at.
 
 3. Crossings
 ============
@@ -558,7 +560,9 @@ repairs are built. These remain open:
 `make crossings` runs crossings/crossings.toml and
 crossings/reference.toml outside CI, with fc_ota and cmfb extracted, bias_gen
 and the feedback network from their schematics, and the supply ripple on the
-step. The figures below are from its last run, on the circuit of 1.40.
+step. The figures below are from its last run, on the circuit of 1.40 and
+with the op and step benches as they were before the operating-point guesses
+of 1.43; it was not run again after them.
 
 3.1 Range crossings and process skews
 -------------------------------------

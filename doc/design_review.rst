@@ -73,14 +73,14 @@ the test or run that covers it, with the result where one exists.
        through a res_high_po resistor bypassed by a MIM, and the replica
        the same way
      - step.vocm_end_v 0.7993 to 0.8000 V over the corners; swing_low met,
-       0.4524 V worst at ff_cold
+       0.4523 V worst at ff_cold
    * - 6
      - Common-mode sag from unequal slew
      - Ratio 1.6 gives +30 and -50 uA
      - serious
      - Ratio near 1.9, common-mode loop as fast as the differential one
-     - Ratio 1.934 to 1.947 (47.5 uA loads). step.vocm_min_v 0.7865 V
-       worst (ff_cold); swing_high met, 1.1490 V worst at ss_hot
+     - Ratio 1.931 to 1.947 (47.5 uA loads). step.vocm_min_v 0.7865 V
+       worst (ff_cold); swing_high met, 1.1487 V worst at ss_hot
    * - 7
      - Edge feed-through through Cf
      - The 1 ns edge kicks each output about 23 mV the wrong way
@@ -124,7 +124,7 @@ the test or run that covers it, with the result where one exists.
      - minor
      - Five back-to-back pfet_01v8_hvt pairs, 0.26 pA at ff_hot
      - Runs of the stack alone at every corner: 0.26 pA at 0.35 V at ff_hot;
-       the reset paths add 0.09 pA. THD stretch row on the model: -76.0 dBc
+       the reset paths add 0.09 pA. THD stretch row on the model: -75.6 dBc
        worst (model bench, ss_hot), met
    * - 14
      - Settling below the simulator's tolerance
@@ -143,7 +143,7 @@ the test or run that covers it, with the result where one exists.
      - -20 dB times -40 dB is 72 dB
      - minor
      - Text corrected, 60 dB aim kept
-     - psrr over 30 samples at every corner: 60.6 dB worst, ff_cold
+     - psrr over 30 samples at every corner: 60.8 dB worst, ff_cold
    * - 17
      - CI time
      - 180 mismatch runs
@@ -187,7 +187,7 @@ The table gives the three cases, each with what was done.
      - serious
      - The rst input of revision 3 (finding 22), with the order of release
        in the README's port table
-     - Own row reset at every corner: 13.4 us worst, ss_cold
+     - Own row reset at every corner: 13.5 us worst, ss_cold
    * - 3
      - Clamp junction shifts the summing nodes
      - An NMOS clamp junction draws more than the pseudo-resistor passes
@@ -195,7 +195,7 @@ The table gives the three cases, each with what was done.
      - The switch on each summing node is a pfet_01v8_lvt with its n-well
        on vcmref, so its junction sees no voltage. Superseded by finding 24,
        which showed that junction's conductance magnifying the offset
-     - Own row vsum, op at every corner: 0.18 mV worst, ss_cold
+     - Own row vsum, op at every corner: 0.29 mV worst, ss_cold
 
 4. Review of the first cut
 ==========================
@@ -246,8 +246,8 @@ the fix, and the test or run that covers it, with its result.
        pfet_01v8_lvt pairs with wells on their own sources around 0.44
        Mohm of poly, so no junction runs from a summing node to a fixed
        potential
-     - Own row offset_gain, dc_gain at every corner: 0.9993 to 0.9997.
-       Offset stretch row 3.73 mV at 3 sigma, met
+     - Own row offset_gain, dc_gain at every corner: 0.9992 to 0.9997.
+       Offset stretch row 3.72 mV at 3 sigma, met
    * - 21
      - Slow supply ramp ends the reset too early
      - 1 ms ramp: pup fell at 0.87 to 1.13 V and the summing nodes stayed
@@ -255,14 +255,14 @@ the fix, and the test or run that covers it, with its result.
      - serious
      - rst input, last in the port list; bias_gen holds pup while rst is
        high and about 10 us after
-     - Own row startup_slow at every corner: 13.4 us worst, ss_cold
+     - Own row startup_slow at every corner: 13.6 us worst, ss_cold
    * - 22
      - Late input common mode cuts off the input pair
      - Inputs arriving after the pulse lift the summing nodes by two
        thirds of the move
      - serious
      - rst, and the order of release in the README's port table
-     - Own row reset at every corner: 13.4 us worst, ss_cold
+     - Own row reset at every corner: 13.5 us worst, ss_cold
    * - 23
      - Swing at a supply crossing
      - ss, -20 C, 1.98 V: greatest output 1.150122 V
@@ -297,7 +297,7 @@ switch at three corners. The table gives each finding with its fix and result.
      - No device of the reset path has a body on a fixed node; each
        switch's well is on its own source, as in the pseudo-resistor
        stack
-     - Own rows vsum (0.18 mV worst) and offset_gain (0.9993 worst) at
+     - Own rows vsum (0.29 mV worst) and offset_gain (0.9992 worst) at
        every corner
    * - 25
      - Reset loop phase margin
@@ -314,7 +314,7 @@ switch at three corners. The table gives each finding with its fix and result.
      - serious
      - No detector; the self-timed pulse serves fast ramps and rst serves
        slow ones
-     - Rows startup (13.9 us) and startup_slow (13.4 us) at every corner;
+     - Rows startup (13.9 us) and startup_slow (13.6 us) at every corner;
        the step rows carry the ripple
    * - 27
      - A gain set by the ratio alone leaves the gain row exposed
@@ -322,7 +322,7 @@ switch at three corners. The table gives each finding with its fix and result.
      - serious
      - Ratio set to 3.980 from the measured loop gain; OTA gain at the
        extremes raised to 62.2 dB or more
-     - Row function at every corner: 3.9639 worst (ff_hot), 3.9634 at the
+     - Row function at every corner: 3.9638 worst (ff_hot), 3.9634 at the
        ff, 85 C, 1.62 V crossing
    * - 28
      - The shared swing and gain budget did not close

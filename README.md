@@ -63,7 +63,7 @@ With pd high the bias, the common-mode loop and the outputs are pulled off and t
 
 ## 2. Results
 
-The table gives the worst figure over the five corners (typical; slow at 1.62 V, -20 and 85 C; fast at 1.98 V, -20 and 85 C) of the last whole sign-off run, `.ci/run` on a clean clone of commit c486ea4, whose `signoff run signoff/doofold.toml` ended in SIGNOFF PASS. In every run fc_ota and cmfb are their extracted layouts (capacitance only) and bias_gen and feedback their schematics with junction areas and estimated wire loads between the blocks ("extracted core"). The model rows come from the model bench, which fits model/doofold_ota.va to those runs at each corner. The step and step_gain benches carry 5 mV at 100 kHz and 5 mV at 1 MHz on the supply throughout. Every bench ties pd, gain0 and gain1 low, each from its own 1.8 V source through 1 kohm, unless it drives them.
+The table gives the worst figure over the five corners (typical; slow at 1.62 V, -20 and 85 C; fast at 1.98 V, -20 and 85 C) of the last whole sign-off run, `.ci/run` on a clean clone of commit 73f3f2d, whose `signoff run signoff/doofold.toml` ended in SIGNOFF PASS. In every run fc_ota and cmfb are their extracted layouts (capacitance only) and bias_gen and feedback their schematics with junction areas and estimated wire loads between the blocks ("extracted core"). The model rows come from the model bench, which fits model/doofold_ota.va to those runs at each corner. The step and step_gain benches carry 5 mV at 100 kHz and 5 mV at 1 MHz on the supply throughout. Every bench ties pd, gain0 and gain1 low, each from its own 1.8 V source through 1 kohm, unless it drives them.
 
 | Row | Limit | Worst figure | Bench and corner | Status |
 |---|---|---|---|---|
@@ -79,17 +79,17 @@ The table gives the worst figure over the five corners (typical; slow at 1.62 V,
 | Input-referred noise, 10 Hz to 100 kHz | at most 15 uVrms | 13.0 uVrms | noise, ff_hot | met |
 | Power | at most 1.2 mW | 0.961 mW | power, tt | met |
 | Least Vds/Vdsat | at least 1.5 | 1.92 | op, ss_cold | met |
-| Fold ratio | 1.5 to 2.0 | 1.934 to 1.947 | op, ff_hot and ss_cold | met |
+| Fold ratio | 1.5 to 2.0 | 1.931 to 1.947 | op, ff_cold and ss_cold | met |
 | Output common mode at rest | 0.79 to 0.81 V | 0.8001 V | op, ss_cold | met |
 | Start-up | at most 50 us | 13.9 us | startup, ss_cold | met |
-| Model settling against transistors | at most 15% | 6.8% | model, ss_hot, model against transistors | met |
-| Output offset, 3 sigma (stretch) | within 10 mV | 3.73 mV | offset, tt, 30 samples | met, gates nothing |
-| THD on the model (stretch) | at most -70 dBc | -75.7 dBc | model, ss_hot, model | met, gates nothing |
-| Summing node against output common mode (own row) | at most 50 mV | 0.18 mV | op, ss_cold | met |
+| Model settling against transistors | at most 15% | 6.7% | model, ss_hot, model against transistors | met |
+| Output offset, 3 sigma (stretch) | within 10 mV | 3.72 mV | offset, tt, 30 samples | met, gates nothing |
+| THD on the model (stretch) | at most -70 dBc | -75.6 dBc | model, ss_hot, model | met, gates nothing |
+| Summing node against output common mode (own row) | at most 50 mV | 0.29 mV | op, ss_cold | met |
 | Start-up with mismatch (own row) | at most 50 us | 11.6 us | startup, tt, 5 samples | met |
-| Offset gain (own row) | 0.9 to 1.1 V/V | 0.9993 V/V | dc_gain, ff_cold | met |
+| Offset gain (own row) | 0.9 to 1.1 V/V | 0.9992 V/V | dc_gain, ff_cold | met |
 | Phase margin in reset (own row) | at least 45 deg | 81.4 deg | stb_dm with rst high, ff_cold | met |
-| Ready after a 1 ms supply ramp (own row) | at most 50 us | 13.4 us | startup_slow, ss_cold | met |
+| Ready after a 1 ms supply ramp (own row) | at most 50 us | 13.6 us | startup_slow, ss_cold | met |
 | Ready after a late input common mode (own row) | at most 50 us | 13.5 us | reset, ss_cold | met |
 | Output common mode, 3 sigma (own row) | 0.797 to 0.803 V | 0.7976 to 0.8023 V | op, tt, 30 samples | met |
 | Settling of the model (own row) | at most 500 ns | 368 ns | model, ss_hot, model | met |
@@ -110,9 +110,9 @@ The planted faults feedback_polarity, bias_unit_width and bank_bit_swap (the two
 | fc_ota | Open-loop DC gain, fc_ota_gain bench | at least 60 dB | 66.3 dB, ff_hot | 20633 um2 |
 | cmfb | Common-mode phase margin, stb_cm bench | at least 45 deg | 67.0 deg, ff_cold | 136675 um2 |
 
-The input-referred noise at codes 01, 10 and 11 is 15.5, 23.1 and 46.2 uVrms at tt and 17.3, 25.9 and 51.7 uVrms at ff_hot (noise bench, printed only, no row). `make crossings` ran op and step at ten crossings of supply, temperature, passives and the sf and fs process skews, and the step with the reference at 9 and 11 uA at ss_cold and ff_hot; every row held except the output common mode over 30 mismatch samples at sf, -20 C, 0.7969 V against its own 0.797 V limit, which stands in signoff/pending (doc/design_notes.rst, section 3).
+The input-referred noise at codes 01, 10 and 11 is 15.4, 23.1 and 46.1 uVrms at tt and 17.3, 25.9 and 51.7 uVrms at ff_hot (noise bench, printed only, no row). `make crossings` ran op and step at ten crossings of supply, temperature, passives and the sf and fs process skews, and the step with the reference at 9 and 11 uA at ss_cold and ff_hot; every row held except the output common mode over 30 mismatch samples at sf, -20 C, 0.7969 V against its own 0.797 V limit, which stands in signoff/pending (doc/design_notes.rst, section 3).
 
-signoff/pending, which CI prints, holds one open row, of the crossing runs outside CI: the output common mode over 30 mismatch samples misses its own 0.797 V limit by 0.11 mV at sf, -20 C. Its three attempts are in doc/attempts/. No row of signoff/ is open, and the last run of each configuration there ends in SIGNOFF PASS. The last `.ci/run` took 29 min on 8 cores, over the 15 min aimed at. Summed from the run folders' times, the psrr bench's 150 mismatch runs took about 3000 s of run time, the 1 ms start-up about 800 s and step_gain about 700 s, and the model bench under the bias_unit_width fault ran for 10 min. doc/datasheet.rst gives every figure with its source, the modes, the model's fitted parameters at each corner, the swing under mismatch, the area and the sizing.
+signoff/pending, which CI prints, holds one open row, of the crossing runs outside CI: the output common mode over 30 mismatch samples misses its own 0.797 V limit by 0.11 mV at sf, -20 C. Its three attempts are in doc/attempts/. No row of signoff/ is open, and the last run of each configuration there ends in SIGNOFF PASS. The last `.ci/run` took 11 min 23 s on 8 cores (doofold's rows 454 s, its three faults 178 s, pytest 24 s), against 29 min before the operating-point guesses, the quiet model sine, the coarse steps under the slow ramp and the faults' own cores of design notes 1.43. doc/datasheet.rst gives every figure with its source, the modes, the model's fitted parameters at each corner, the swing under mismatch, the area and the sizing.
 
 ## 3. Use
 
@@ -126,7 +126,7 @@ The tests:
 
     make test
 
-`make layout` draws fc_ota and cmfb under build/layout, `make model` compiles the OTA model to build/model, and `make signoff` builds both if needed and runs the whole sign-off of every configuration in signoff/. Outside CI, `make crossings` runs op and step at the range crossings and process skews and the step with the reference moved, `make mismatch` runs the step over 30 mismatch samples, `make sizing` writes doc/sizing_report.txt and `make plots` the datasheet's plots. `.ci/run` builds, signs off and tests from a clean clone.
+`make layout` draws fc_ota and cmfb under build/layout, `make model` compiles the OTA model to build/model, and `make signoff` builds both if needed and runs the whole sign-off of every configuration in signoff/, side by side, each into build/signoff/NAME.log, printed in turn when all have ended; doofold runs with 15 jobs (`make signoff JOBS=N` to change), since signoff splits a configuration's cores evenly among its planted faults. Outside CI, `make crossings` runs op and step at the range crossings and process skews and the step with the reference moved, `make mismatch` runs the step over 30 mismatch samples, `make sizing` writes doc/sizing_report.txt and `make plots` the datasheet's plots. `.ci/run` builds, signs off and tests from a clean clone.
 
 ## 4. Documents
 
