@@ -83,6 +83,8 @@ plots: build layout build/layout/cmfb/cmfb.gds
 	$(VENV)/bin/python doc/plots.py
 	$(KLAYOUT_PYTHON) layout/picture.py fc_ota
 	$(KLAYOUT_PYTHON) layout/picture.py cmfb
+	$(KLAYOUT_PYTHON) layout/picture.py bias_gen
+	$(KLAYOUT_PYTHON) layout/picture.py feedback
 
 # The cmfb script writes no GDS, so Magic writes one from its cell for the picture.
 build/layout/cmfb/cmfb.gds: build/layout/cmfb.done

@@ -11,6 +11,7 @@ xcmfb vdd vss outn outp vcmref vbp vbf vcmc pd cmfb
 xbias vdd vss iref rst pd vbp vbpc vbnc vbn vbf pup bias_gen
 xfb   inp inn sump sumn outp outn vcmref pup pd gain0 gain1 vdd vss feedback
 .include ../netlist/wire_loads.spice
+.include ../netlist/well_diodes.spice
 
 * probe, voltage injection then current injection
 vt    gk     vcmc   dc 0 ac {1 - inject}

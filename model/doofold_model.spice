@@ -6,6 +6,10 @@
 * network stays transistors. The model has no reset output, so pup is held
 * low, as it is once the power-up pulse has ended; .model doofold_ota_fit,
 * with the fitted parameters, is written by model/fit.py beside each deck.
+
+* n-well diode model
+.include ../netlist/well_diode.spice
+
 .subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
 * amplifier, common-mode loop and bias
@@ -23,5 +27,8 @@ cw06 sump       vss 10f
 cw07 sumn       vss 10f
 cw08 outp       vss 20f
 cw09 outn       vss 20f
+
+* n-well diodes on the summing nodes
+.include ../netlist/well_diodes.spice
 
 .ends doofold

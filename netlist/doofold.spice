@@ -6,6 +6,7 @@
 .include cmfb.spice
 .include bias_gen.spice
 .include feedback.spice
+.include well_diode.spice
 
 .subckt doofold vdd vss inp inn outp outn vcmref iref rst pd gain0 gain1
 
@@ -21,5 +22,8 @@ xfb   inp inn sump sumn outp outn vcmref pup pd gain0 gain1 vdd vss feedback
 
 * wire loads of schematic-only blocks
 .include wire_loads.spice
+
+* n-well diodes on the summing nodes
+.include well_diodes.spice
 
 .ends doofold

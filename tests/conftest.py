@@ -36,6 +36,7 @@ def run_in(base, name, double, vdd=1.8, wire_loads=""):
     (folder / "netlist").mkdir()
     shutil.copy(CASES / double, folder / "netlist" / "doofold.spice")
     (folder / "netlist" / "wire_loads.spice").write_text(wire_loads or "* no wire loads\n")
+    (folder / "netlist" / "well_diodes.spice").write_text("* no well diodes for a stand-in\n")
     # The guesses name the driver's inner nets, which a stand-in lacks.
     (folder / "benches" / "nodesets.spice").write_text("* no nodesets for a stand-in\n")
     title, body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)

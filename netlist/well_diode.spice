@@ -1,0 +1,30 @@
+* ------------------------------------------------------------------------------
+* well_diode.spice   N-well to substrate diode, leakage and shot noise
+* ------------------------------------------------------------------------------
+
+* The kit's parasitic n-well diode (sky130_fd_pr__model__parasitic__diode_ps2nw)
+* as a noiseless current, a capacitor and a resistor pair. ngspice places its
+* gmin of 1 pS across a diode element and takes the element's shot noise from
+* that current too, 0.8 pA at 0.8 V against a junction leakage of 0.001 pA at
+* 27 C, so the element read 20.8 uVrms of input noise at tt where the driver has
+* 11.6. The leakage below is the kit element's at 0.8 V reverse, fitted to runs
+* of it from 0 to 100 C within 0.5%: 5.511 fA/um2 and 11.41 fA/um at 85 C.
+* The resistor pair gives the shot noise 2qI of the 85 C leakage and no
+* current, and the capacitance is the element's at 0.8 V at typical. ngspice
+* turns a resistor whose value holds the temperature into a noiseless source,
+* so the shot noise is the 85 C one at every temperature, an overstatement
+* where the well leaks less.
+
+.subckt well_diode well sub a_um2=1 p_um=1
+
+* leakage, well to substrate
+bleak well sub i=(a_um2*5.511e-15*pow((temper+273.15)/358.15,3.5612)*exp(13003.3*(1/358.15-1/(temper+273.15)))+p_um*1.141e-14*pow((temper+273.15)/358.15,5.1956)*exp(13579.0*(1/358.15-1/(temper+273.15))))*(1-exp(-v(well,sub)/(1.0791*8.617e-5*(temper+273.15))))
+
+* shot noise of the 85 C leakage, 4kT/R = 2qI
+rshot well sub {2*8.617e-5*358.15/(a_um2*5.511e-15 + p_um*1.141e-14)}
+rnull well sub {-2*8.617e-5*358.15/(a_um2*5.511e-15 + p_um*1.141e-14)} noisy=0
+
+* junction capacitance
+cj   well sub {a_um2*0.0596f + p_um*0.461f}
+
+.ends well_diode
