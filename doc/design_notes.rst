@@ -532,6 +532,72 @@ the three tests now read one run. The next `.ci/run` on a clean clone (commit
 178 s with each fault's five corners at once, and pytest 24 s, with every
 configuration in SIGNOFF PASS.
 
+1.44 Summing nodes sag and gain shot noise through their n-wells
+----------------------------------------------------------------
+
+The first pseudo-resistor device and the first reset switch of each side have
+their bodies on the summing node, so they share one n-well on it, drawn at the
+rules' minimum: 3.779 um2 and 10.12 um of perimeter (layout/feedback.tcl).
+With the kit's n-well diode element on each summing node, with ngspice's gmin
+across it taken out by -1 Tohm, the op bench read 113 mV from each summing node
+to the output common mode at ff_hot, against the 50 mV row; at 85 C the well
+leaks 0.14 pA (0.12 pA of it through its perimeter), which the five-pair stack
+passes only with 0.11 V across it. The noise bench at tt then read 20.8 uVrms,
+because ngspice takes a diode's shot noise from its current with gmin, 0.8 pA
+at 0.8 V against 0.001 pA of junction leakage at 27 C. The diode is therefore
+netlist/well_diode.spice: the element's leakage law, fitted to runs of it from
+0 to 100 C within 0.5%, as a noiseless current, its capacitance at 0.8 V, and a
+resistor pair that gives the shot noise of the 85 C leakage (tests/
+test_well_diode.py holds it to the element). With it the summing nodes read the
+same 113 mV at ff_hot, the offset gain stayed at 0.9996, and the noise bench
+read 15.39 uVrms at ff_hot against 13.04 without the wells: the 0.14 pA of shot
+noise enters each summing node and leaves through the 0.5 pF feedback
+capacitor, a density that rises as 1/f towards the band's 10 Hz edge. At tt
+the shot noise is the 85 C one and reads 13.37 uVrms, an overstatement. Four
+pairs in the stack (96 mV) and a p+ junction into a vdd well to cancel the
+leakage (843 mV, eleven-fold over) were tried and not kept (doc/attempts/).
+Both rows stand in signoff/pending. The wells of the stack's inner nodes
+would add to the sag in silicon and are in no run yet. The cure in view is a
+summing-node device without an n-well, an nfet whose small n+ junction leaks
+a fraction of the well's.
+
+1.45 Bias generator drawn
+-------------------------
+
+The first DRC of layout/bias_gen.tcl found 10 KLayout and 30 Magic errors, one
+for each device with a 0.15 um gate: the generator's unwired gate contact
+there carries 0.067 um2 of metal1, under the 0.083 um2 minimum. The script
+extends that metal1 to 0.087 um2. Vias on strips at the 0.44 um pitch of those
+gates are 0.26 um across with their metal stretched only vertically, which
+leaves 0.18 um between vias on neighbouring strips, and two port labels that
+Magic moved onto vias now sit between them. xnc3's 24 fingers are 6.67 um
+wide, 0.05% over its 160 um, because a finger's width must stay on Magic's
+5 nm grid. `signoff run signoff/bias_gen.toml` then reached SIGNOFF PASS with
+a start-up of 12.4 us at ss_cold.
+
+1.46 Feedback network drawn
+---------------------------
+
+Seven faults were met and fixed while drawing layout/feedback.tcl. A metal1
+join from an L = 1 um gate pad to its drain strip stopped at the strip's near
+edge and left a width sliver; it now runs to the far edge. Short metal4 bars
+tying the side dummies to the column shields left notches under the
+large-metal spacing rule; the whole gap is filled. With 0.42 um fingers the
+inverter's source and drain bars hit the gate-pad vias; fingers under 1 um take
+their bars at the diffusion centre. A 480 um poly snake extracted at 486.6 um,
+1.4% over LVS's tolerance, since Magic extracts about 3.5 um less than the
+strips' sum of a six-strip snake; strips of 20.58 um give 120 um. Dropping a
+full-length metal3 shield under a summing-node trunk cut the vss line, and one
+set of shields and dummies lost its tie to vss until a tie under the trunk
+returned it. A moved switch left the pupb line short of its gate pad; each
+group now runs its line to its farthest pad. A tap butted against the summing
+node's source failed the tap width, gate spacing and contact spacing rules and
+now sits 0.27 um from both diffusions. A shield along the whole summing-node
+run cost 8 fF on each node, so vss metal3 lies only where bottom-plate wires
+cross it. The extracted array gives 0.06% more gain than the schematic at every
+corner (Magic counts about 22.5 fF of top plate over bottom plate beside every
+unit, nearly equal for all), so the feedback unit keeps its size.
+
 2. Open problems
 ================
 
@@ -550,9 +616,12 @@ repairs are built. These remain open:
 2. After a fast supply ramp without rst, the summing nodes are stored up to
    41 mV under the output common mode at ss_cold (datasheet, section 7),
    because the trim is still settling when the reset ends.
-3. The n-well diodes on the summing nodes (design review, finding 35) are in
-   no run yet. They belong to the drawing of bias_gen and the feedback
-   network.
+3. With the n-well diodes of the summing nodes in the run (1.44), each summing
+   node sits 113 mV under the output common mode at ff_hot against the own
+   50 mV row, and the input noise reads 15.39 uVrms at ff_hot against the
+   specification's 15 uVrms. Both rows stand in signoff/pending; the vsum row
+   has three recorded attempts, the noise row one. The cure in view is a
+   summing-node device without an n-well.
 
 3. Crossings
 ============

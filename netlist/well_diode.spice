@@ -18,7 +18,10 @@
 .subckt well_diode well sub a_um2=1 p_um=1
 
 * leakage, well to substrate
-bleak well sub i=(a_um2*5.511e-15*pow((temper+273.15)/358.15,3.5612)*exp(13003.3*(1/358.15-1/(temper+273.15)))+p_um*1.141e-14*pow((temper+273.15)/358.15,5.1956)*exp(13579.0*(1/358.15-1/(temper+273.15))))*(1-exp(-v(well,sub)/(1.0791*8.617e-5*(temper+273.15))))
+* Forward bias grows linearly past 20 thermal voltages, so that a Newton step
+* far into it stays finite; the exponential there stalled the operating point
+* of stb_cm at ss_cold.
+bleak well sub i=(a_um2*5.511e-15*pow((temper+273.15)/358.15,3.5612)*exp(13003.3*(1/358.15-1/(temper+273.15)))+p_um*1.141e-14*pow((temper+273.15)/358.15,5.1956)*exp(13579.0*(1/358.15-1/(temper+273.15))))*(1-(-v(well,sub)/(1.0791*8.617e-5*(temper+273.15)) < 20 ? exp(-v(well,sub)/(1.0791*8.617e-5*(temper+273.15))) : exp(20)*(-v(well,sub)/(1.0791*8.617e-5*(temper+273.15))-19)))
 
 * shot noise of the 85 C leakage, 4kT/R = 2qI
 rshot well sub {2*8.617e-5*358.15/(a_um2*5.511e-15 + p_um*1.141e-14)}

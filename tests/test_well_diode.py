@@ -100,3 +100,19 @@ let model = -imag(i(vm)) / (2 * pi * 1e6)
 print kit model"""
     found = run(tmp_path, body, control)
     assert found["model"] == pytest.approx(found["kit"], rel=0.02)
+
+
+def test_forward_bias_stays_finite_and_continuous(tmp_path):
+    # At 0.3 V forward and 27 C the law is still exponential; at 5 V it has
+    # gone linear, with the slope of the exponential at its joint.
+    body = """vf f 0 -0.3
+xf f 0 well_diode a_um2=1 p_um=1
+vg g 0 -5
+xg g 0 well_diode a_um2=1 p_um=1
+"""
+    found = run(tmp_path, body, "op\nlet low = i(vf)\nlet high = i(vg)\nprint low high", 27)
+    vt = 1.0791 * 8.617e-5 * 300.15
+    leak = 2.65e-18 + 3.0e-18
+    assert found["low"] == pytest.approx(-leak * (1 - 2.718281828 ** (0.3 / vt)), rel=0.05)
+    assert 0 < found["high"] < 1
+    assert found["high"] == pytest.approx(leak * (2.718281828 ** 20 * (5 / vt - 19) - 1), rel=0.05)
