@@ -159,7 +159,7 @@ is the worst over the five corners that the table names.
 
 The reference current iref is 10 uA. Every row of the step bench was measured
 to hold with iref from 9 to 11 uA at ss_cold and ff_hot (`make crossings`,
-reference run, extracted core); outside that range the rows were not measured.
+reference run, extracted driver); outside that range the rows were not measured.
 The op and step rows were also measured to hold at the sf and fs process skews
 at -20 and 85 C and at six crossings of supply, temperature and passives (design
 notes, section 3).
@@ -174,11 +174,11 @@ decoupling. In the step bench it carries 5 mV peak at 100 kHz and 5 mV peak at
 The table gives every row of the specification with its limit, its worst value
 over the corners and its source. All transistor figures come from the last whole
 run of `signoff run signoff/doofold.toml` (`.ci/run` on a clean clone of commit
-73f3f2d, SIGNOFF PASS), in which fc_ota and cmfb are their
-extracted layouts (capacitance) and bias_gen and the feedback network their
-schematics with junction areas and estimated wire loads between blocks
-("extracted core" below). Model figures come from the model bench of the same
-run, fitted at each corner to that corner's extracted-core runs.
+COMMIT, SIGNOFF OPEN on the two pending rows below), in which all four blocks
+are their extracted layouts (capacitance), with estimated wire loads between
+the blocks and the n-well diodes of the summing nodes ("extracted driver"
+below). Model figures come from the model bench of the same run, fitted at each
+corner to that corner's extracted-driver runs.
 
 .. list-table::
    :header-rows: 1
@@ -189,75 +189,75 @@ run, fitted at each corner to that corner's extracted-core runs.
      - Source and run
    * - Closed-loop gain, typical
      - 3.96 to 4.04 V/V
-     - 3.966 V/V
-     - step, tt, extracted core
+     - 3.968 V/V
+     - step, tt, extracted driver
    * - Closed-loop gain
      - 3.96 to 4.04 V/V
-     - 3.964 V/V
-     - step, ff_hot, extracted core
+     - 3.966 V/V
+     - step, ff_hot, extracted driver
    * - Open-loop differential DC gain
      - at least 60 dB
      - 66.3 dB
-     - ol_gain, ff_hot, extracted core
+     - ol_gain, ff_hot, extracted driver
    * - Settling to 0.1%, 0.35 V step
      - at most 500 ns
-     - 395 ns
-     - step, ss_hot, extracted core
+     - 398 ns
+     - step, ss_hot, extracted driver
    * - Lowest output during the step
      - at least 0.45 V
-     - 0.4523 V
-     - step, ff_cold, extracted core
+     - 0.4520 V
+     - step, ff_cold, extracted driver
    * - Highest output during the step
      - at most 1.15 V
-     - 1.1487 V
-     - step, ss_hot, extracted core
+     - 1.1488 V
+     - step, ss_hot, extracted driver
    * - Differential loop phase margin
      - at least 60 deg
-     - 85.1 deg
-     - stb_dm, ff_cold, extracted core
+     - 85.3 deg
+     - stb_dm, ff_cold, extracted driver
    * - Common-mode loop phase margin
      - at least 45 deg
-     - 66.8 deg
-     - stb_cm, ff_cold, extracted core
+     - 67.1 deg
+     - stb_cm, ff_cold, extracted driver
    * - VDD rejection at 100 kHz, input-referred
      - at least 46 dB
-     - 60.8 dB
-     - psrr, ff_cold, 30 mismatch samples at each corner, extracted core
+     - 61.1 dB
+     - psrr, ff_cold, 30 mismatch samples a corner, extracted driver
    * - Input-referred noise, 10 Hz to 100 kHz
      - at most 15 uVrms
-     - 13.0 uVrms
-     - noise (.noise), ff_hot, extracted core
+     - 15.39 uVrms, missed (pending)
+     - noise, ff_hot, extracted driver with the well diodes
    * - Power at typical and 1.8 V
      - at most 1.2 mW
      - 0.961 mW
-     - power (transient), tt, extracted core
+     - power, tt, extracted driver
    * - Least Vds/Vdsat at rest
      - at least 1.5
-     - 1.92
-     - op, ss_cold, extracted core
+     - 1.91
+     - op, ss_cold, extracted driver
    * - Fold ratio
      - 1.5 to 2.0
      - 1.931 to 1.947
-     - op, ff_cold and ss_cold, extracted core
+     - op, ff_cold and ss_cold, extracted driver
    * - Output common mode at rest
      - 0.79 to 0.81 V
-     - 0.8001 V
-     - op, ss_cold, extracted core
+     - 0.8000 V
+     - op, ff_cold, extracted driver
    * - Start-up from a 10 us supply ramp
      - at most 50 us
-     - 13.9 us
-     - startup, ss_cold, extracted core
+     - 14.0 us
+     - startup, ss_cold, extracted driver
    * - Model settling against the transistors
      - at most 15%
-     - 6.7%
-     - model bench, ss_hot, model against extracted core
+     - 7.6%
+     - model bench, ss_hot, model against extracted driver
    * - Output offset, 3 sigma (stretch)
      - within 10 mV
-     - 3.72 mV
-     - offset, tt, 30 mismatch samples, extracted core
+     - 3.61 mV
+     - offset, tt, 30 mismatch samples, extracted driver
    * - THD at 1.4 Vpp and 1 kHz (stretch)
      - at most -70 dBc
-     - -75.6 dBc
+     - -75.5 dBc
      - model bench, ss_hot, model
 
 The design adds its own rows, which the next table gives from the same run.
@@ -271,72 +271,84 @@ The design adds its own rows, which the next table gives from the same run.
      - Source and run
    * - Summing node against output common mode at rest
      - at most 50 mV
-     - 0.29 mV
-     - op, ss_cold, extracted core
+     - 113 mV, missed (pending)
+     - op, ss_hot and ff_hot, extracted driver with the well diodes; 0.33 mV at tt
    * - Start-up with mismatch
      - at most 50 us
-     - 11.6 us
-     - startup, tt, 5 samples, extracted core
+     - 11.9 us
+     - startup, tt, 5 samples, extracted driver
    * - Differential output per volt of OTA input offset
      - 0.9 to 1.1 V/V
-     - 0.9992 V/V
-     - dc_gain, ff_cold, extracted core
+     - 0.9994 V/V
+     - dc_gain, ff_cold, extracted driver
    * - Differential phase margin with rst high
      - at least 45 deg
-     - 81.4 deg
-     - stb_dm, ff_cold, extracted core
+     - 81.7 deg
+     - stb_dm, ff_cold, extracted driver
    * - Ready after a 1 ms supply ramp under rst
      - at most 50 us
-     - 13.6 us
-     - startup_slow, ss_cold, extracted core
+     - 14.6 us
+     - startup_slow, ss_cold, extracted driver
    * - Ready after a late input common mode and a reset
      - at most 50 us
-     - 13.5 us
-     - reset, ss_cold, extracted core
+     - 15.1 us
+     - reset, ss_cold, extracted driver
    * - Output common mode over mismatch, 3 sigma
      - 0.797 to 0.803 V
      - 0.7976 to 0.8023 V
-     - op, tt, 30 samples, extracted core
+     - op, tt, 30 samples, extracted driver
    * - Settling of the model
      - at most 500 ns
      - 368 ns
      - model bench, ss_hot, model
    * - Gain ratio, code 01 to code 00
      - 0.7425 to 0.7575
-     - 0.74996
-     - step_gain, ff_hot, extracted core
+     - 0.74995
+     - step_gain, ff_hot, extracted driver
    * - Gain ratio, code 10 to code 00
      - 0.495 to 0.505
      - 0.49999
-     - step_gain, ff_hot, extracted core
+     - step_gain, ff_hot, extracted driver
    * - Gain ratio, code 11 to code 00
      - 0.2475 to 0.2525
      - 0.25001
-     - step_gain, ff_hot, extracted core
+     - step_gain, ff_hot, extracted driver
    * - Settling to 0.1% at codes 01, 10 and 11
      - at most 500 ns
-     - 394 ns
-     - step_gain, ss_hot, extracted core
+     - 397 ns
+     - step_gain, ss_hot, extracted driver
    * - Lowest output at codes 01, 10 and 11
      - at least 0.45 V
-     - 0.4523 V
-     - step_gain, ff_cold, extracted core
+     - 0.4520 V
+     - step_gain, ff_cold, extracted driver
    * - Highest output at codes 01, 10 and 11
      - at most 1.15 V
-     - 1.1487 V
-     - step_gain, ss_hot, extracted core
+     - 1.1488 V
+     - step_gain, ss_hot, extracted driver
    * - Bank gate on resistance, 0.45 to 1.15 V
      - at most 200 ohm
-     - 176.8 ohm
-     - tgate, ss_cold, extracted core
+     - 178.8 ohm
+     - tgate, ss_cold, extracted driver
    * - Supply current from vdd with pd high
      - at most 1 uA
      - 0.209 uA
-     - power_down, ff_hot, extracted core
+     - power_down, ff_hot, extracted driver
    * - Ready after pd falls
      - at most 20 us
-     - 15.1 us
-     - power_down, ss_cold, extracted core
+     - 16.7 us
+     - power_down, ss_cold, extracted driver
+
+Two rows are missed at 85 C and stand in signoff/pending. The n-well that the
+first pseudo-resistor device and the first reset switch of each side share on
+its summing node (3.779 um2, 10.12 um of perimeter, drawn at the rules'
+minimum) leaks 0.14 pA to the substrate at 85 C. The five-pair pseudo-resistor
+stack passes that only with 0.11 V across it, so each summing node rests 113 mV
+under the output common mode at ss_hot and ff_hot (0.33 mV at tt), and the
+leakage's shot noise, entering each summing node and leaving through the
+feedback capacitor, takes the input noise to 15.39 uVrms at ff_hot. The offset
+gain is unaffected, since the reverse-biased well adds almost no conductance.
+The cure in view is a summing-node device without an n-well (design notes,
+1.44).
 
 Beside the rows, the noise bench prints the input-referred noise at each gain
 code (section 8.2).
@@ -346,7 +358,7 @@ code (section 8.2).
 
 The specification's swing rows hold at the nominal devices. Mismatch moves the
 settled outputs further, and the table gives the step bench over 30 fixed-seed
-samples at tt (`make mismatch`, extracted core); these figures gate nothing.
+samples at tt (`make mismatch`, extracted driver); these figures gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -430,7 +442,7 @@ final value, the bias forms, and the timer holds the reset pulse pup for about
 pd high from 30 to 48 us, the input common mode moved up by 0.2 V and back
 while pd is high, the supply current from vdd averaged over a late window of
 the transient with pd high, and the time from the fall of pd until the driver
-is ready by the startup bench's test (last whole sign-off run, extracted core).
+is ready by the startup bench's test (last whole sign-off run, extracted driver).
 
 .. list-table::
    :header-rows: 1
@@ -451,11 +463,11 @@ is ready by the startup bench's test (last whole sign-off run, extracted core).
      - 0.209
    * - Ready after pd falls (us)
      - at most 20
-     - 13.83
-     - 15.06
-     - 14.90
-     - 12.59
-     - 13.01
+     - 15.11
+     - 16.66
+     - 16.22
+     - 13.79
+     - 14.16
 
 Three rules go with pd:
 
@@ -480,7 +492,7 @@ at code 00. The table gives each code's gain from the step_gain bench (the
 full-scale step of 1.4/n V differential, which takes the output from about
 -0.7 to +0.7 V), with the step bench's source, loads and ripple, and the
 input-referred noise from 10 Hz to 100 kHz from the noise bench, both on the
-extracted core (last whole sign-off run).
+extracted driver (last whole sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -496,44 +508,47 @@ extracted core (last whole sign-off run).
    * - 00
      - 4
      - 0.35
-     - 3.9662
+     - 3.9684
      - 1 (reference)
-     - 394.7 (step bench), ss_hot
-     - 11.64
-     - 13.04
+     - 397.8 (step bench), ss_hot
+     - 13.37
+     - 15.39
    * - 01
      - 3
      - 0.4667
-     - 2.9746
-     - 0.74996, ff_hot
-     - 393.5, ss_hot
-     - 15.45
-     - 17.30
+     - 2.9763
+     - 0.74995, ff_hot
+     - 396.6, ss_hot
+     - 17.76
+     - 20.46
    * - 10
      - 2
      - 0.7
-     - 1.9831
+     - 1.9842
      - 0.49999, ff_hot
-     - 392.9, ss_hot
-     - 23.11
-     - 25.89
+     - 396.0, ss_hot
+     - 26.59
+     - 30.63
    * - 11
      - 1
      - 1.4
-     - 0.9915
+     - 0.9921
      - 0.25001, ff_hot
-     - 390.3, ss_hot
-     - 46.14
-     - 51.69
+     - 393.2, ss_hot
+     - 53.11
+     - 61.19
+
+The noise at tt carries the shot noise of the summing nodes' n-well leakage at
+its 85 C value, an overstatement there (design notes, 1.44).
 
 The own rows hold each ratio within 1% of n/4, the settling at 500 ns or less
 and each output within 0.45 to 1.15 V at every corner; the bank gates measure
-176.8 ohm at most (ss_cold) over 0.45 to 1.15 V (tgate bench, against 200 ohm).
+178.8 ohm at most (ss_cold) over 0.45 to 1.15 V (tgate bench, against 200 ohm).
 
 Change the code only while rst is high, and release rst as for a start-up. A
 code change moves charge between the input units and the summing nodes that
 nothing but the Tohm pseudo-resistors can remove. In a transient of the driver at tt
-(extracted core, the op bench's circuit with the code switched at 2 us and rst
+(extracted driver, the op bench's circuit with the code switched at 2 us and rst
 low), a change from 00 to 11 took the summing nodes from 0.80 to 0.33 V within
 10 us, and they still sat there 400 us later; a change from 11 to 00 took them
 to 1.27 V and held them there, while the output common mode swung between 0.76
@@ -552,7 +567,7 @@ swing limits, input-referred white and flicker noise, input capacitance and
 supply terms in the differential and common-mode outputs.
 
 The model bench (model/fit.py, the command bench `model`) fits it at each corner
-to runs of the extracted core: the ol_gain arrangement for gain, poles, doublet,
+to runs of the extracted driver: the ol_gain arrangement for gain, poles, doublet,
 input capacitance, supply terms and the gain at the swing extremes, operating
 points there with the outputs pinned for the swing limits, noise there for the
 input noise, and the driver's step, a large step, for the slew rate, which it
@@ -585,77 +600,77 @@ comparison, from the last sign-off run, are given below.
      - 65.2
      - 62.7
    * - Dominant pole (kHz)
-     - 17.4
-     - 16.1
-     - 14.3
-     - 22.0
-     - 19.5
+     - 17.1
+     - 15.8
+     - 14.1
+     - 21.5
+     - 19.0
    * - Second pole (MHz)
-     - 71.4
-     - 70.0
-     - 66.3
-     - 73.3
-     - 68.0
+     - 70.1
+     - 69.0
+     - 65.3
+     - 71.7
+     - 70.9
    * - Doublet zero and pole (MHz)
-     - 2.40, 2.52
-     - 1.87, 1.94
-     - 1.83, 1.91
-     - 3.27, 3.47
-     - 3.34, 3.55
+     - 2.46, 2.58
+     - 1.91, 1.99
+     - 1.87, 1.95
+     - 3.39, 3.59
+     - 3.15, 3.33
    * - Slew rate, differential (V/us)
-     - 29.4
-     - 25.9
-     - 25.3
-     - 33.9
-     - 32.4
+     - 28.6
+     - 25.4
+     - 24.8
+     - 32.9
+     - 31.5
    * - Swing limits (V)
      - 0.076, 1.634
-     - 0.050, 1.568
-     - 0.091, 1.600
-     - 0.067, 1.628
-     - 0.090, 1.645
+     - 0.050, 1.567
+     - 0.090, 1.599
+     - 0.067, 1.629
+     - 0.090, 1.646
    * - Input capacitance (fF)
      - 559
-     - 526
+     - 527
      - 585
      - 540
      - 607
    * - White noise (nV/rtHz), flicker corner (kHz)
      - 17.5, 9.1
-     - 15.8, 10.7
+     - 15.7, 10.7
      - 19.4, 7.6
      - 15.8, 11.0
      - 19.6, 7.7
    * - Common mode per volt of supply (dB)
-     - -24.1
-     - -21.4
-     - -22.3
-     - -24.7
-     - -23.7
+     - -22.2
+     - -20.1
+     - -20.7
+     - -22.8
+     - -21.8
    * - Settling, transistors (ns)
-     - 306
-     - 351
-     - 395
-     - 253
-     - 279
+     - 308
+     - 353
+     - 398
+     - 255
+     - 282
    * - Settling, model (ns)
      - 303
-     - 337
+     - 336
      - 368
      - 247
-     - 269
+     - 277
    * - Settling error (%)
-     - 1.0
-     - 3.9
-     - 6.7
-     - 2.3
-     - 3.6
+     - 1.7
+     - 4.7
+     - 7.6
+     - 3.4
+     - 1.9
    * - THD, 1.4 Vpp at 1 kHz (dBc)
-     - -84.0
-     - -85.1
-     - -75.6
-     - -87.6
-     - -77.5
+     - -83.9
+     - -85.0
+     - -75.5
+     - -87.5
+     - -77.4
 
 The THD comes from a 5 ms record of the model in the transistor feedback
 network, over its last four periods and ten harmonics, with a quiet supply:
@@ -668,16 +683,40 @@ are transistors in that run.
 10. Layout and area
 ===================
 
-fc_ota and cmfb are drawn by one Magic Tcl script each from the kit's device
-generators (layout/fc_ota.tcl, layout/cmfb.tcl). fc_ota has a two-row
+All four leaf blocks are drawn, each by one Magic Tcl script from the kit's
+device generators (layout/fc_ota.tcl, layout/cmfb.tcl, layout/bias_gen.tcl,
+layout/feedback.tcl); the top level is not drawn. fc_ota has a two-row
 common-centroid input pair with dummies in its own n-well on the tail, the tail
 on its own VDD strip, and separate VSS strips for the folding sinks and the
 output branches. cmfb puts each follower in its own p-well pocket inside one deep
 n-well, matches the lift sources, followers, sinks and pairs in common-centroid
 or interdigitated groups, draws its poly resistors as single snakes and shields
-the trim path from the outputs. The table gives each block's area and wiring
-from their own configurations, both of which reach SIGNOFF PASS with zero DRC
-errors (KLayout and Magic decks) and an LVS match.
+the trim path from the outputs. bias_gen draws its devices from the schematic's
+own lines: four rows of sink units, the reference mirror beside the sink
+cascodes, the PMOS cascodes and two rows of load-bias units whose small copies
+sit at the centre of the large one, with the power-down pulls, wake assist,
+inverter chain and timer capacitor in the top rows at the block's edge.
+
+The feedback network is one array of 0.5 pF cap_mim_m3_1 units for both sides,
+two rows of five inside a full ring of dummy units on vss. Each side's four
+input units share the array's centroid (columns 1 and 5 for sump, 2 and 4 for
+sumn) and its feedback unit, drawn 15.70 um a side against 15.66 um, sits in the
+centre column. Each summing node is the units' metal4 top plate and runs as one
+metal4 trunk with a vss metal4 line on the units' side and the dummy row on the
+other; vss metal4 fills every gap between columns, and vss metal3 lies under
+the trunk where bottom-plate wires cross it. In the extracted array the stray
+coupling from an output to the other side's summing node is 0.046 fF and from
+the other side's inputs at most 0.047 fF; each summing node carries 25 to 28 fF
+to vss besides its units. The pseudo-resistor stacks, reset paths and inverter
+lie to the left of the array, and the bank gates, their drivers, the pd pulls
+and the feed-forward capacitors in bands above and below it. The n-well that
+the first pseudo-resistor device and the first reset switch of each side share
+on its summing node is drawn at the rules' minimum, 3.779 um2 with 10.12 um of
+perimeter; section 5 gives what its diode does at 85 C.
+
+The table gives each block's area and wiring from its own configuration, each
+of which reached SIGNOFF PASS with zero DRC errors (KLayout and Magic decks) and
+an LVS match in the last whole sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -694,12 +733,21 @@ errors (KLayout and Magic decks) and an LVS match.
      - 136675
      - 7084
      - Common-mode phase margin 67.0 deg, ff_cold (limit 45 deg)
+   * - bias_gen
+     - 17583
+     - 1514
+     - Start-up 12.4 us, ss_cold (limit 50 us)
+   * - feedback
+     - 22696
+     - 1008
+     - Closed-loop gain 3.9669 V/V, ff_hot (limit 3.96 to 4.04 V/V)
 
-The drawn blocks take 157308 um2; cmfb grew from 87549 um2 with the wide lift
-resistors and the larger trim (design notes, 1.38 and 1.40). bias_gen and the
-feedback network are not drawn; their devices, capacitors and resistors cover
-about 10300 um2 by their netlist sizes (the sum of W times L), so the driver's
-area is estimated at 0.18 to 0.20 mm2 with spacing and wiring. The pictures are doc/fc_ota_layout.png and doc/cmfb_layout.png.
+The feedback network's wiring figure counts about 22.5 fF of top plate over
+bottom plate beside each of its 28 MIM units, which Magic extracts as wiring.
+The four blocks take 197587 um2, so the driver's area is estimated at 0.21 to
+0.23 mm2 with the top level's spacing and wiring. The pictures are
+doc/fc_ota_layout.png, doc/cmfb_layout.png, doc/bias_gen_layout.png and
+doc/feedback_layout.png.
 
 11. Sizing
 ==========
@@ -739,7 +787,7 @@ corner on the schematic. The design departs from that starting point as follows.
 =========
 
 doc/plots.py (`make plots`) makes the plots below from `signoff sim` runs at tt
-with the extracted core; its banner names the runs.
+with the extracted driver; its banner names the runs.
 
 .. list-table::
    :header-rows: 1
@@ -761,16 +809,22 @@ with the extracted core; its banner names the runs.
 13. Verification
 ================
 
-The whole sign-off (signoff/doofold.toml, signoff/fc_ota.toml,
-signoff/cmfb.toml) runs in CI on every landing, with the planted faults
-feedback_polarity (feedback capacitors from the same-side output, caught by the
-typical gain row), bias_unit_width (bias unit source at three times its width,
-caught by the model's own settling row), bank_bit_swap (the two banks' gain bits
-swapped, caught by the code 01 gain ratio row) and pair_gate_swap (two
-input-pair fingers on the other gate, caught by LVS of fc_ota). `make
-crossings` ran op and step at ten crossings of supply, temperature, passives
-and process skew, and the step with the reference moved by 10% either way;
-every row held except the output common mode over mismatch at sf, -20 C,
-0.7969 V against its own 0.797 V limit, which stands in signoff/pending
-(design notes, section 3). Noise comes from .noise alone, because ngspice's
-devices are silent in transient.
+The whole sign-off (signoff/doofold.toml and the four block configurations,
+signoff/fc_ota.toml, signoff/cmfb.toml, signoff/bias_gen.toml and
+signoff/feedback.toml) runs in CI on every landing, with the planted faults
+feedback_polarity (the OTA's outputs wired the other way round in the top
+level, so each feedback capacitor closes from its own side's output, caught by
+the typical gain row), bias_unit_width (bias unit source at three times its
+width, drawn again from the patched schematic, caught by the model's own
+settling row), bank_bit_swap (the gain bits wired to the feedback network the
+other way round, caught by the code 01 gain ratio row), pair_gate_swap (two
+input-pair fingers on the other gate, caught by LVS of fc_ota) and
+array_plate_swap (an input unit's top plate on the other side's summing node,
+caught by LVS of the feedback network). `make crossings` ran op and step at ten
+crossings of supply, temperature, passives and process skew, and the step with
+the reference moved by 10% either way, on the driver with fc_ota and cmfb
+drawn; every row held except the output common mode over mismatch at sf,
+-20 C, 0.7969 V against its own 0.797 V limit, which stands in signoff/pending
+(design notes, section 3). It was not run again after bias_gen and the
+feedback network were drawn and the well diodes added. Noise comes from .noise
+alone, because ngspice's devices are silent in transient.

@@ -573,7 +573,12 @@ leaves 0.18 um between vias on neighbouring strips, and two port labels that
 Magic moved onto vias now sit between them. xnc3's 24 fingers are 6.67 um
 wide, 0.05% over its 160 um, because a finger's width must stay on Magic's
 5 nm grid. `signoff run signoff/bias_gen.toml` then reached SIGNOFF PASS with
-a start-up of 12.4 us at ss_cold.
+a start-up of 12.4 us at ss_cold. With the drawn block's 1.5 pF of wiring on
+the bias lines, the wake after pd reads 16.7 us at ss_cold against 15.1 us on
+the schematic (power_down bench, last whole sign-off runs), inside its 20 us.
+The bias_unit_width fault now patches the floorplan with the schematic, since
+the script's own check stops a drawing whose finger count differs from the
+schematic's.
 
 1.46 Feedback network drawn
 ---------------------------

@@ -16,9 +16,9 @@ of the plan had its own review (section 5). The finished design was read
 once more against the budgets and the last run's report (section 6). The
 drawn driver was then run at the process skews and with the reference moved,
 and the plan's revision 4, which adds power-down and a gain code, had its own
-review (section 7). The results below come from the last whole sign-off run at the five corners, with
-fc_ota and cmfb extracted from their layouts and bias_gen and feedback from
-their schematics.
+review (section 7). The results below come from the last whole sign-off run at
+the five corners, with all four blocks extracted from their layouts and the
+n-well diodes of the summing nodes in the run, unless a row names another run.
 
 2. Findings of the first review
 ===============================
@@ -429,25 +429,37 @@ runs are `make crossings`.
      - serious
      - Wake assist of about 100 uA on vbp, released above vbp's final value
        (design notes, 1.33)
-     - Own row wake, power_down at every corner (CI): 15.1 us worst (ss_cold), 12.6 us best (ff_cold)
+     - Own row wake, power_down at every corner (CI): 16.7 us worst (ss_cold), 13.8 us best (ff_cold)
    * - 34
      - Inter-block wire loads would vanish once all blocks are drawn
      - With every leaf drawn, the top level's nets would carry no wire
      - serious
-     - None in this revision: bias_gen and feedback stay schematic, so
-       netlist/wire_loads.spice keeps its estimates. The drawing of those
-       blocks must keep the nets between blocks in that file
-     - Read of netlist/wire_loads.spice: the summing nodes, outputs, vcmc
-       and the five bias lines carry their estimates; the static nets pup,
-       pd, gain0, gain1 and vcmref carry none
+     - All four blocks are drawn and the top level is not, so
+       netlist/wire_loads.spice keeps every net between blocks: no net of it
+       lies inside one drawn cell, and no entry was removed. The extracted
+       array gives 0.06% more gain than the schematic at every corner, so
+       the feedback unit keeps its size (netlist/feedback.spice says so)
+     - Last whole sign-off run on the four extracted blocks: function rows
+       3.968 (tt) and 3.966 V/V (ff_hot) worst, swing rows 0.4520 V
+       (ff_cold) and 1.1488 V (ss_hot) worst, met; feedback configuration
+       3.9669 V/V worst (ff_hot)
    * - 35
      - n-well diodes on the summing nodes are in no run
      - About 0.085 pA at 85 C for a 5 um2 well, a third of the stack's
        0.26 pA
      - serious
-     - Open: belongs to the drawing of bias_gen and feedback, the next
-       piece of work
-     - Open
+     - One n-well a side, shared by the first pseudo-resistor device and the
+       first reset switch and drawn at the rules' minimum (3.779 um2,
+       10.12 um). Its diode is in every run of the driver
+       (netlist/well_diodes.spice), as the kit element's leakage law without
+       ngspice's gmin, which the element carries in its conductance and its
+       shot noise (design notes, 1.44). Four pairs and a compensating p+
+       junction were tried and not kept
+     - Open. Last whole sign-off run: vsum 113 mV at ss_hot and ff_hot
+       against 50 mV, and the well's shot noise takes the noise row to
+       15.39 uVrms at ff_hot against 15; dc_gain held (0.9994 worst). Both
+       rows stand in signoff/pending; the cure in view is a summing-node
+       device without an n-well
    * - 36
      - Gain code bit order
      - Read in port order, code 01 gives 2 units
@@ -455,35 +467,36 @@ runs are `make crossings`.
      - Codes written gain1 gain0; active units n = 1 + (1 - gain0) +
        2 (1 - gain1)
      - step_gain at every corner (CI) and the planted fault bank_bit_swap
-       (the two banks' bits swapped): the fault was caught at all five corners, code 01's ratio
-       reading 0.5000 against 0.7425 to 0.7575
+       (the gain bits wired to the feedback network the other way round in
+       the top level): caught by the code 01 ratio row
    * - 37
      - Gain targets read against the wrong ratio
      - 4, 3, 2 and 1 times the ratio would give 11.9, 7.96 and 3.98
      - minor
      - Each code's gain is n/4 of the gain at code 00 in the same run
-     - Own rows gain_ratio_01, _10 and _11 at every corner (CI): 0.74996, 0.49999 and 0.25001 worst (ff_hot)
+     - Own rows gain_ratio_01, _10 and _11 at every corner (CI): 0.74995, 0.49999 and 0.25001 worst (ff_hot)
    * - 38
      - Full-scale step at code 01
      - 0.467 V takes 0.5 mV of the swing margin
      - minor
      - 0.4667 V
      - step_gain bench; own rows swing_low_gain and swing_high_gain (CI):
-       0.4523 V lowest (ff_cold), 1.1487 V highest (ss_hot)
+       0.4520 V lowest (ff_cold), 1.1488 V highest (ss_hot)
    * - 39
      - The bank gates are on at code 00
      - The gates are in series with three of four input units there
      - minor
      - Every bench ties pd, gain0 and gain1 low, each from its own 1.8 V
        source through 1 kohm; the locked rows run with the gates on
-     - Every locked row at every corner (CI): met
+     - Every locked row at every corner (CI): met, except the noise row
+       at ff_hot once the well diodes of finding 35 are in the run
    * - 40
      - Gate size
      - A 10 um lvt pair measures 1.75 kohm at 0.9 V at ss_cold
      - minor
      - Gates of 100 um nfet_01v8_lvt and pfet_01v8_lvt in 10 fingers
        (design notes, 1.35)
-     - Own row tgate at every corner (CI): 176.8 ohm worst (ss_cold)
+     - Own row tgate at every corner (CI): 178.8 ohm worst (ss_cold)
    * - 41
      - Summing nodes float in power-down
      - With the outputs at 0 V the reset switches have no gate drive

@@ -28,14 +28,14 @@ The blocks are hand-written SPICE subcircuits, one a file, listed below.
 
 | Block | File | Contents |
 |---|---|---|
-| doofold | netlist/doofold.spice | Top level and the estimated wire loads of the schematic-only blocks (netlist/wire_loads.spice) |
+| doofold | netlist/doofold.spice | Top level, the estimated wire loads between the blocks (netlist/wire_loads.spice) and the n-well diodes of the summing nodes (netlist/well_diodes.spice, with the diode in netlist/well_diode.spice) |
 | fc_ota | netlist/fc_ota.spice, layout/fc_ota.tcl | Tail, pfet_01v8_lvt input pair, folding sinks, NMOS and PMOS cascodes, PMOS loads; drawn |
 | cmfb | netlist/cmfb.spice, layout/cmfb.tcl | nfet_01v8_lvt sense followers, replica follower, error amplifier, integrating trim, power-down pull on vcmc; drawn |
-| bias_gen | netlist/bias_gen.spice | Wide-swing cascode bias from the 10 uA reference, power-up pulse gated by rst and pd, power-down shunts, wake assist on vbp |
-| feedback | netlist/feedback.spice | MIM input, feedback and feed-forward capacitors, pseudo-resistors, reset paths, gain banks with lvt transmission gates, power-down output pulls |
+| bias_gen | netlist/bias_gen.spice, layout/bias_gen.tcl | Wide-swing cascode bias from the 10 uA reference, power-up pulse gated by rst and pd, power-down shunts, wake assist on vbp; drawn |
+| feedback | netlist/feedback.spice, layout/feedback.tcl | MIM input, feedback and feed-forward capacitors in a common-centroid array, pseudo-resistors, reset paths, gain banks with lvt transmission gates, power-down output pulls; drawn |
 | OTA model | model/doofold_ota.va, model/fit.py | Verilog-A model of fc_ota, cmfb and bias_gen, and the bench that fits it |
 
-fc_ota and cmfb are drawn by Magic Tcl scripts from the kit's device generators (`make layout` writes them under build/layout), and every row of the driver is simulated with their extracted netlists. bias_gen and feedback stay schematic.
+All four blocks are drawn by Magic Tcl scripts from the kit's device generators (`make layout` writes them under build/layout), and every row of the driver is simulated with their extracted netlists. The top level is not drawn, so the nets between the blocks keep their estimated wire loads.
 
 The top level has the ports below, in this order.
 
@@ -63,56 +63,58 @@ With pd high the bias, the common-mode loop and the outputs are pulled off and t
 
 ## 2. Results
 
-The table gives the worst figure over the five corners (typical; slow at 1.62 V, -20 and 85 C; fast at 1.98 V, -20 and 85 C) of the last whole sign-off run, `.ci/run` on a clean clone of commit 73f3f2d, whose `signoff run signoff/doofold.toml` ended in SIGNOFF PASS. In every run fc_ota and cmfb are their extracted layouts (capacitance only) and bias_gen and feedback their schematics with junction areas and estimated wire loads between the blocks ("extracted core"). The model rows come from the model bench, which fits model/doofold_ota.va to those runs at each corner. The step and step_gain benches carry 5 mV at 100 kHz and 5 mV at 1 MHz on the supply throughout. Every bench ties pd, gain0 and gain1 low, each from its own 1.8 V source through 1 kohm, unless it drives them.
+The table gives the worst figure over the five corners (typical; slow at 1.62 V, -20 and 85 C; fast at 1.98 V, -20 and 85 C) of the last whole sign-off run, `.ci/run` on a clean clone of commit COMMIT, whose `signoff run signoff/doofold.toml` ended in SIGNOFF OPEN: every row is met except the two on the pending list. In every run all four blocks are their extracted layouts (capacitance only), with estimated wire loads between the blocks and the n-well diodes of the summing nodes ("extracted driver"). The model rows come from the model bench, which fits model/doofold_ota.va to those runs at each corner. The step and step_gain benches carry 5 mV at 100 kHz and 5 mV at 1 MHz on the supply throughout. Every bench ties pd, gain0 and gain1 low, each from its own 1.8 V source through 1 kohm, unless it drives them.
 
 | Row | Limit | Worst figure | Bench and corner | Status |
 |---|---|---|---|---|
-| Closed-loop gain, typical | 3.96 to 4.04 V/V | 3.966 V/V | step, tt | met |
-| Closed-loop gain | 3.96 to 4.04 V/V | 3.964 V/V | step, ff_hot | met |
+| Closed-loop gain, typical | 3.96 to 4.04 V/V | 3.968 V/V | step, tt | met |
+| Closed-loop gain | 3.96 to 4.04 V/V | 3.966 V/V | step, ff_hot | met |
 | Open-loop DC gain | at least 60 dB | 66.3 dB | ol_gain, ff_hot | met |
-| Settling to 0.1% | at most 500 ns | 395 ns | step, ss_hot | met |
-| Lowest output during the step | at least 0.45 V | 0.4523 V | step, ff_cold | met |
-| Highest output during the step | at most 1.15 V | 1.1487 V | step, ss_hot | met |
-| Differential phase margin | at least 60 deg | 85.1 deg | stb_dm, ff_cold | met |
-| Common-mode phase margin | at least 45 deg | 66.8 deg | stb_cm, ff_cold | met |
-| VDD rejection at 100 kHz | at least 46 dB | 60.8 dB | psrr, ff_cold, 30 mismatch samples a corner | met |
-| Input-referred noise, 10 Hz to 100 kHz | at most 15 uVrms | 13.0 uVrms | noise, ff_hot | met |
+| Settling to 0.1% | at most 500 ns | 398 ns | step, ss_hot | met |
+| Lowest output during the step | at least 0.45 V | 0.4520 V | step, ff_cold | met |
+| Highest output during the step | at most 1.15 V | 1.1488 V | step, ss_hot | met |
+| Differential phase margin | at least 60 deg | 85.3 deg | stb_dm, ff_cold | met |
+| Common-mode phase margin | at least 45 deg | 67.1 deg | stb_cm, ff_cold | met |
+| VDD rejection at 100 kHz | at least 46 dB | 61.1 dB | psrr, ff_cold, 30 mismatch samples a corner | met |
+| Input-referred noise, 10 Hz to 100 kHz | at most 15 uVrms | 15.39 uVrms | noise, ff_hot | missed, pending: shot noise of the summing nodes' n-well leakage at 85 C (13.8 uVrms at ss_hot, 13.4 at tt) |
 | Power | at most 1.2 mW | 0.961 mW | power, tt | met |
-| Least Vds/Vdsat | at least 1.5 | 1.92 | op, ss_cold | met |
+| Least Vds/Vdsat | at least 1.5 | 1.91 | op, ss_cold | met |
 | Fold ratio | 1.5 to 2.0 | 1.931 to 1.947 | op, ff_cold and ss_cold | met |
-| Output common mode at rest | 0.79 to 0.81 V | 0.8001 V | op, ss_cold | met |
-| Start-up | at most 50 us | 13.9 us | startup, ss_cold | met |
-| Model settling against transistors | at most 15% | 6.7% | model, ss_hot, model against transistors | met |
-| Output offset, 3 sigma (stretch) | within 10 mV | 3.72 mV | offset, tt, 30 samples | met, gates nothing |
-| THD on the model (stretch) | at most -70 dBc | -75.6 dBc | model, ss_hot, model | met, gates nothing |
-| Summing node against output common mode (own row) | at most 50 mV | 0.29 mV | op, ss_cold | met |
-| Start-up with mismatch (own row) | at most 50 us | 11.6 us | startup, tt, 5 samples | met |
-| Offset gain (own row) | 0.9 to 1.1 V/V | 0.9992 V/V | dc_gain, ff_cold | met |
-| Phase margin in reset (own row) | at least 45 deg | 81.4 deg | stb_dm with rst high, ff_cold | met |
-| Ready after a 1 ms supply ramp (own row) | at most 50 us | 13.6 us | startup_slow, ss_cold | met |
-| Ready after a late input common mode (own row) | at most 50 us | 13.5 us | reset, ss_cold | met |
+| Output common mode at rest | 0.79 to 0.81 V | 0.8000 V | op, ff_cold | met |
+| Start-up | at most 50 us | 14.0 us | startup, ss_cold | met |
+| Model settling against transistors | at most 15% | 7.6% | model, ss_hot, model against transistors | met |
+| Output offset, 3 sigma (stretch) | within 10 mV | 3.61 mV | offset, tt, 30 samples | met, gates nothing |
+| THD on the model (stretch) | at most -70 dBc | -75.5 dBc | model, ss_hot, model | met, gates nothing |
+| Summing node against output common mode (own row) | at most 50 mV | 113 mV | op, ss_hot and ff_hot | missed, pending: the summing nodes' n-well leakage at 85 C; 0.33 mV at tt |
+| Start-up with mismatch (own row) | at most 50 us | 11.9 us | startup, tt, 5 samples | met |
+| Offset gain (own row) | 0.9 to 1.1 V/V | 0.9994 V/V | dc_gain, ff_cold | met |
+| Phase margin in reset (own row) | at least 45 deg | 81.7 deg | stb_dm with rst high, ff_cold | met |
+| Ready after a 1 ms supply ramp (own row) | at most 50 us | 14.6 us | startup_slow, ss_cold | met |
+| Ready after a late input common mode (own row) | at most 50 us | 15.1 us | reset, ss_cold | met |
 | Output common mode, 3 sigma (own row) | 0.797 to 0.803 V | 0.7976 to 0.8023 V | op, tt, 30 samples | met |
 | Settling of the model (own row) | at most 500 ns | 368 ns | model, ss_hot, model | met |
-| Gain ratio, code 01 (own row) | 0.7425 to 0.7575 | 0.74996 | step_gain, ff_hot | met |
+| Gain ratio, code 01 (own row) | 0.7425 to 0.7575 | 0.74995 | step_gain, ff_hot | met |
 | Gain ratio, code 10 (own row) | 0.495 to 0.505 | 0.49999 | step_gain, ff_hot | met |
 | Gain ratio, code 11 (own row) | 0.2475 to 0.2525 | 0.25001 | step_gain, ff_hot | met |
-| Settling at codes 01, 10 and 11 (own row) | at most 500 ns | 394 ns | step_gain, ss_hot | met |
-| Lowest output at codes 01, 10 and 11 (own row) | at least 0.45 V | 0.4523 V | step_gain, ff_cold | met |
-| Highest output at codes 01, 10 and 11 (own row) | at most 1.15 V | 1.1487 V | step_gain, ss_hot | met |
-| Bank gate on resistance (own row) | at most 200 ohm | 176.8 ohm | tgate, ss_cold | met |
+| Settling at codes 01, 10 and 11 (own row) | at most 500 ns | 397 ns | step_gain, ss_hot | met |
+| Lowest output at codes 01, 10 and 11 (own row) | at least 0.45 V | 0.4520 V | step_gain, ff_cold | met |
+| Highest output at codes 01, 10 and 11 (own row) | at most 1.15 V | 1.1488 V | step_gain, ss_hot | met |
+| Bank gate on resistance (own row) | at most 200 ohm | 178.8 ohm | tgate, ss_cold | met |
 | Supply current with pd high (own row) | at most 1 uA | 0.209 uA | power_down, ff_hot | met |
-| Ready after pd falls (own row) | at most 20 us | 15.1 us | power_down, ss_cold | met |
+| Ready after pd falls (own row) | at most 20 us | 16.7 us | power_down, ss_cold | met |
 
-The planted faults feedback_polarity, bias_unit_width and bank_bit_swap (the two banks' gain bits swapped) were each caught in that run; bank_bit_swap read a code 01 ratio of 0.5000 at all five corners. The drawn blocks have their own configurations, and both reach SIGNOFF PASS with zero DRC errors and an LVS match. The next table gives their rows and areas from the same run of `signoff run signoff/fc_ota.toml` and `signoff run signoff/cmfb.toml`.
+The planted faults feedback_polarity (the OTA's outputs wired the other way round in the top level), bias_unit_width (the load-bias unit source at three times its width, in the schematic and the floorplan that draws it) and bank_bit_swap (the gain bits wired to the feedback network the other way round) were each caught in that run. Each drawn block has its own configuration, and each reached SIGNOFF PASS in the same run with zero DRC errors and an LVS match; the planted faults pair_gate_swap (fc_ota) and array_plate_swap (an input unit's top plate on the other side's summing node) were caught by LVS. The next table gives their rows and areas.
 
 | Block | Row | Limit | Worst figure (extracted) | Area |
 |---|---|---|---|---|
 | fc_ota | Open-loop DC gain, fc_ota_gain bench | at least 60 dB | 66.3 dB, ff_hot | 20633 um2 |
 | cmfb | Common-mode phase margin, stb_cm bench | at least 45 deg | 67.0 deg, ff_cold | 136675 um2 |
+| bias_gen | Start-up, startup bench | at most 50 us | 12.4 us, ss_cold | 17583 um2 |
+| feedback | Closed-loop gain, step bench | 3.96 to 4.04 V/V | 3.9669 V/V, ff_hot | 22696 um2 |
 
-The input-referred noise at codes 01, 10 and 11 is 15.4, 23.1 and 46.1 uVrms at tt and 17.3, 25.9 and 51.7 uVrms at ff_hot (noise bench, printed only, no row). `make crossings` ran op and step at ten crossings of supply, temperature, passives and the sf and fs process skews, and the step with the reference at 9 and 11 uA at ss_cold and ff_hot; every row held except the output common mode over 30 mismatch samples at sf, -20 C, 0.7969 V against its own 0.797 V limit, which stands in signoff/pending (doc/design_notes.rst, section 3).
+The four blocks take 197587 um2. The input-referred noise at codes 01, 10 and 11 is 17.8, 26.6 and 53.1 uVrms at tt and 20.5, 30.6 and 61.2 uVrms at ff_hot (noise bench, printed only, no row); at tt it carries the well's 85 C shot noise, an overstatement. `make crossings` ran op and step at ten crossings of supply, temperature, passives and the sf and fs process skews, and the step with the reference at 9 and 11 uA at ss_cold and ff_hot, on the driver with fc_ota and cmfb drawn; every row held except the output common mode over 30 mismatch samples at sf, -20 C, 0.7969 V against its own 0.797 V limit, which stands in signoff/pending (doc/design_notes.rst, section 3). It was not run again after bias_gen and the feedback network were drawn.
 
-signoff/pending, which CI prints, holds one open row, of the crossing runs outside CI: the output common mode over 30 mismatch samples misses its own 0.797 V limit by 0.11 mV at sf, -20 C. Its three attempts are in doc/attempts/. No row of signoff/ is open, and the last run of each configuration there ends in SIGNOFF PASS. The last `.ci/run` took 11 min 23 s on 8 cores (doofold's rows 454 s, its three faults 178 s, pytest 24 s), against 29 min before the operating-point guesses, the quiet model sine, the coarse steps under the slow ramp and the faults' own cores of design notes 1.43. doc/datasheet.rst gives every figure with its source, the modes, the model's fitted parameters at each corner, the swing under mismatch, the area and the sizing.
+signoff/pending, which CI prints, holds three open rows. Two are rows of signoff/doofold.toml that the n-well diodes of the summing nodes break at 85 C: each summing node sits 113 mV under the output common mode against the own 50 mV row (three attempts in doc/attempts/vsum-*.md), and the well leakage's shot noise takes the input noise to 15.39 uVrms at ff_hot against the specification's 15 uVrms (one attempt, doc/attempts/noise-1.md); the cure in view is a summing-node device without an n-well (design notes, 1.44). The third is the crossing row above, with three attempts. The last `.ci/run` took CITIME on 8 cores. doc/datasheet.rst gives every figure with its source, the modes, the model's fitted parameters at each corner, the swing under mismatch, the area and the sizing.
 
 ## 3. Use
 
@@ -126,7 +128,7 @@ The tests:
 
     make test
 
-`make layout` draws fc_ota and cmfb under build/layout, `make model` compiles the OTA model to build/model, and `make signoff` builds both if needed and runs the whole sign-off of every configuration in signoff/, side by side, each into build/signoff/NAME.log, printed in turn when all have ended; doofold runs with 15 jobs (`make signoff JOBS=N` to change), since signoff splits a configuration's cores evenly among its planted faults. Outside CI, `make crossings` runs op and step at the range crossings and process skews and the step with the reference moved, `make mismatch` runs the step over 30 mismatch samples, `make sizing` writes doc/sizing_report.txt and `make plots` the datasheet's plots. `.ci/run` builds, signs off and tests from a clean clone.
+`make layout` draws the four blocks under build/layout, `make model` compiles the OTA model to build/model, and `make signoff` builds both if needed and runs the whole sign-off of every configuration in signoff/, side by side, each into build/signoff/NAME.log, printed in turn when all have ended; doofold runs with 15 jobs (`make signoff JOBS=N` to change), since signoff splits a configuration's cores evenly among its planted faults. Outside CI, `make crossings` runs op and step at the range crossings and process skews and the step with the reference moved, `make mismatch` runs the step over 30 mismatch samples, `make sizing` writes doc/sizing_report.txt and `make plots` the datasheet's plots. `.ci/run` builds, signs off and tests from a clean clone.
 
 ## 4. Documents
 
