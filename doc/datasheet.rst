@@ -174,7 +174,7 @@ decoupling. In the step bench it carries 5 mV peak at 100 kHz and 5 mV peak at
 The table gives every row of the specification with its limit, its worst value
 over the corners and its source. All transistor figures come from the last whole
 run of `signoff run signoff/doofold.toml` (`.ci/run` on a clean clone of commit
-COMMIT, SIGNOFF OPEN on the two pending rows below), in which all four blocks
+3e544e3, SIGNOFF OPEN on the two pending rows below), in which all four blocks
 are their extracted layouts (capacitance), with estimated wire loads between
 the blocks and the n-well diodes of the summing nodes ("extracted driver"
 below). Model figures come from the model bench of the same run, fitted at each
@@ -347,8 +347,8 @@ under the output common mode at ss_hot and ff_hot (0.33 mV at tt), and the
 leakage's shot noise, entering each summing node and leaving through the
 feedback capacitor, takes the input noise to 15.39 uVrms at ff_hot. The offset
 gain is unaffected, since the reverse-biased well adds almost no conductance.
-The cure in view is a summing-node device without an n-well (design notes,
-1.44).
+A smaller well, with one device on each summing node, would bring the noise
+within its row but not the summing nodes within theirs (design notes, 1.44).
 
 Beside the rows, the noise bench prints the input-referred noise at each gain
 code (section 8.2).

@@ -557,9 +557,16 @@ the shot noise is the 85 C one and reads 13.37 uVrms, an overstatement. Four
 pairs in the stack (96 mV) and a p+ junction into a vdd well to cancel the
 leakage (843 mV, eleven-fold over) were tried and not kept (doc/attempts/).
 Both rows stand in signoff/pending. The wells of the stack's inner nodes
-would add to the sag in silicon and are in no run yet. The cure in view is a
-summing-node device without an n-well, an nfet whose small n+ junction leaks
-a fraction of the well's.
+would add to the sag in silicon and are in no run yet. An nfet on the summing
+node would leak more: the kit's nfet_01v8 passes 0.28 pA at 85 C through each
+minimal n+ junction of 0.12 um2 (single-device run, gmin subtracted). With the
+well's diode alone set to one device's minimal well, 2.0 um2 and 6 um, the
+noise bench read 14.46 uVrms and the op bench 65 mV at ff_hot (runs of the
+extracted driver with only the diode changed); a compact square of the drawn
+area, 7.8 um of perimeter, read 14.96 uVrms and 90 mV. One device per well,
+with the reset acting through the pseudo-resistors' gates, is therefore the
+next step for the noise row; the vsum row needs a stack of lower resistance
+than the THD row allows.
 
 1.45 Bias generator drawn
 -------------------------
@@ -625,8 +632,12 @@ repairs are built. These remain open:
    node sits 113 mV under the output common mode at ff_hot against the own
    50 mV row, and the input noise reads 15.39 uVrms at ff_hot against the
    specification's 15 uVrms. Both rows stand in signoff/pending; the vsum row
-   has three recorded attempts, the noise row one. The cure in view is a
-   summing-node device without an n-well.
+   has three recorded attempts, the noise row one. One device per well would
+   bring the noise within its row (1.44); no drawable well brings vsum within
+   50 mV with the five-pair stack.
+4. With all four blocks extracted, `.ci/run` took 13 min 28 s alone (commit
+   e789683), against 11 min 23 s with two blocks drawn: the doofold rows went
+   from 454 s to 687 s. The margin to 15 min is small.
 
 3. Crossings
 ============

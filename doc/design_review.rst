@@ -458,8 +458,9 @@ runs are `make crossings`.
      - Open. Last whole sign-off run: vsum 113 mV at ss_hot and ff_hot
        against 50 mV, and the well's shot noise takes the noise row to
        15.39 uVrms at ff_hot against 15; dc_gain held (0.9994 worst). Both
-       rows stand in signoff/pending; the cure in view is a summing-node
-       device without an n-well
+       rows stand in signoff/pending. An nfet on the summing node leaks
+       more (0.28 pA a minimal n+ junction at 85 C); one device per well
+       read 14.46 uVrms and 65 mV at ff_hot with its diode alone
    * - 36
      - Gain code bit order
      - Read in port order, code 01 gives 2 units

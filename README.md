@@ -63,7 +63,7 @@ With pd high the bias, the common-mode loop and the outputs are pulled off and t
 
 ## 2. Results
 
-The table gives the worst figure over the five corners (typical; slow at 1.62 V, -20 and 85 C; fast at 1.98 V, -20 and 85 C) of the last whole sign-off run, `.ci/run` on a clean clone of commit COMMIT, whose `signoff run signoff/doofold.toml` ended in SIGNOFF OPEN: every row is met except the two on the pending list. In every run all four blocks are their extracted layouts (capacitance only), with estimated wire loads between the blocks and the n-well diodes of the summing nodes ("extracted driver"). The model rows come from the model bench, which fits model/doofold_ota.va to those runs at each corner. The step and step_gain benches carry 5 mV at 100 kHz and 5 mV at 1 MHz on the supply throughout. Every bench ties pd, gain0 and gain1 low, each from its own 1.8 V source through 1 kohm, unless it drives them.
+The table gives the worst figure over the five corners (typical; slow at 1.62 V, -20 and 85 C; fast at 1.98 V, -20 and 85 C) of the last whole sign-off run, `.ci/run` on a clean clone of commit 3e544e3, whose `signoff run signoff/doofold.toml` ended in SIGNOFF OPEN: every row is met except the two on the pending list. In every run all four blocks are their extracted layouts (capacitance only), with estimated wire loads between the blocks and the n-well diodes of the summing nodes ("extracted driver"). The model rows come from the model bench, which fits model/doofold_ota.va to those runs at each corner. The step and step_gain benches carry 5 mV at 100 kHz and 5 mV at 1 MHz on the supply throughout. Every bench ties pd, gain0 and gain1 low, each from its own 1.8 V source through 1 kohm, unless it drives them.
 
 | Row | Limit | Worst figure | Bench and corner | Status |
 |---|---|---|---|---|
@@ -114,7 +114,7 @@ The planted faults feedback_polarity (the OTA's outputs wired the other way roun
 
 The four blocks take 197587 um2. The input-referred noise at codes 01, 10 and 11 is 17.8, 26.6 and 53.1 uVrms at tt and 20.5, 30.6 and 61.2 uVrms at ff_hot (noise bench, printed only, no row); at tt it carries the well's 85 C shot noise, an overstatement. `make crossings` ran op and step at ten crossings of supply, temperature, passives and the sf and fs process skews, and the step with the reference at 9 and 11 uA at ss_cold and ff_hot, on the driver with fc_ota and cmfb drawn; every row held except the output common mode over 30 mismatch samples at sf, -20 C, 0.7969 V against its own 0.797 V limit, which stands in signoff/pending (doc/design_notes.rst, section 3). It was not run again after bias_gen and the feedback network were drawn.
 
-signoff/pending, which CI prints, holds three open rows. Two are rows of signoff/doofold.toml that the n-well diodes of the summing nodes break at 85 C: each summing node sits 113 mV under the output common mode against the own 50 mV row (three attempts in doc/attempts/vsum-*.md), and the well leakage's shot noise takes the input noise to 15.39 uVrms at ff_hot against the specification's 15 uVrms (one attempt, doc/attempts/noise-1.md); the cure in view is a summing-node device without an n-well (design notes, 1.44). The third is the crossing row above, with three attempts. The last `.ci/run` took CITIME on 8 cores. doc/datasheet.rst gives every figure with its source, the modes, the model's fitted parameters at each corner, the swing under mismatch, the area and the sizing.
+signoff/pending, which CI prints, holds three open rows. Two are rows of signoff/doofold.toml that the n-well diodes of the summing nodes break at 85 C: each summing node sits 113 mV under the output common mode against the own 50 mV row (three attempts in doc/attempts/vsum-*.md), and the well leakage's shot noise takes the input noise to 15.39 uVrms at ff_hot against the specification's 15 uVrms (one attempt, doc/attempts/noise-1.md). An nfet on the summing node instead would leak more, since the kit's minimal n+ junction passes 0.28 pA at 85 C; one device per summing-node well, with the reset acting through the pseudo-resistors' gates, read 14.46 uVrms and 65 mV at ff_hot in a run with that smaller well's diode alone (design notes, 1.44). The third is the crossing row above, with three attempts. The last `.ci/run` (commit 3e544e3) exited 0 in 16 min 06 s on 8 cores, with four single-bench runs of the design work beside it; the run before it, of e789683 with the same benches, took 13 min 28 s alone. Its doofold rows took 687 s and its three faults 229 s, against 454 s and 178 s with two blocks drawn. doc/datasheet.rst gives every figure with its source, the modes, the model's fitted parameters at each corner, the swing under mismatch, the area and the sizing.
 
 ## 3. Use
 

@@ -23,5 +23,5 @@ extracted.
 whole sign-off run before them). The shot noise enters each summing node and
 leaves through the 0.5 pF feedback capacitor, so its density at the output
 falls as 1/f and most of it lies near the band's 10 Hz edge. A smaller well
-cannot be drawn around the two devices, so the next attempt is a summing-node
-device without an n-well.
+cannot be drawn around the two devices, so the next attempt is one device per
+well, with the reset acting through the pseudo-resistors' gates.
