@@ -613,9 +613,9 @@ unit, nearly equal for all), so the feedback unit keeps its size.
 2. Open problems
 ================
 
-Every row of signoff/ is met at the five corners, and the parts of the plan's
-revision 4 that belong to power-down, the gain code and the skew and reference
-repairs are built. These remain open:
+Every part of the plan's revision 4 is built and all four blocks are drawn.
+Every row of signoff/ is met at the five corners except the two of item 3,
+which the n-well diodes of the summing nodes break at 85 C. These remain open:
 
 1. The output common mode over 30 mismatch samples misses its own row at one
    process skew in `make crossings` (section 3): with the 1280 um2 integrator
