@@ -610,6 +610,30 @@ cross it. The extracted array gives 0.06% more gain than the schematic at every
 corner (Magic counts about 22.5 fF of top plate over bottom plate beside every
 unit, nearly equal for all), so the feedback unit keeps its size.
 
+1.47 Well diode law that stalled operating points
+-------------------------------------------------
+
+The first form of netlist/well_diode.spice carried the diode's exponential into
+forward bias unbounded. In the whole sign-off run of commit fc91541, stb_cm
+and stb_dm at ss_cold found no crossover and psrr read 11.4 dB in one sample at
+ss_cold, because gmin stepping took a floating summing node below vss and the
+exponential overflowed, leaving a false operating point. The law now grows
+linearly past 20 thermal voltages of forward bias; stb_cm at ss_cold then read
+69.58 degrees, as without the diodes, and tests/test_well_diode.py holds both
+branches.
+
+1.48 Planted faults that no longer reached the run
+--------------------------------------------------
+
+In the same run the three faults of signoff/doofold.toml were not caught:
+feedback_polarity and bank_bit_swap patched netlist/feedback.spice, which the
+run no longer simulates once the block is extracted, and bias_unit_width
+patched netlist/bias_gen.spice without redrawing it. The first two are now
+slips in the top level's wiring, which is not drawn; the third patches the
+schematic and the floorplan of layout/bias_gen.tcl together, since that
+script stops a drawing whose finger count differs from the schematic's, and
+the fault redraws the block. All three were caught in the next runs.
+
 2. Open problems
 ================
 
@@ -648,7 +672,8 @@ crossings/reference.toml outside CI, with fc_ota and cmfb extracted, bias_gen
 and the feedback network from their schematics, and the supply ripple on the
 step. The figures below are from its last run, on the circuit of 1.40 and
 with the op and step benches as they were before the operating-point guesses
-of 1.43; it was not run again after them.
+of 1.43; it was not run again after them. With the well diodes of 1.44 in the
+run it would miss its vsum row at the 85 C crossings as the sign-off does.
 
 3.1 Range crossings and process skews
 -------------------------------------

@@ -20,7 +20,7 @@ xbias vdd vss iref rst pd vbp vbpc vbnc vbn vbf pup bias_gen
 * feedback network
 xfb   inp inn sump sumn outp outn vcmref pup pd gain0 gain1 vdd vss feedback
 
-* wire loads of schematic-only blocks
+* wire loads between the blocks
 .include wire_loads.spice
 
 * n-well diodes on the summing nodes

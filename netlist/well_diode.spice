@@ -17,15 +17,22 @@
 
 .subckt well_diode well sub a_um2=1 p_um=1
 
+* temperature laws, thermal voltage and the 85 C leakage
+.param tk  = {temper + 273.15}
+.param fa  = {pow(tk/358.15, 3.5612)*exp(13003.3*(1/358.15 - 1/tk))}
+.param fp  = {pow(tk/358.15, 5.1956)*exp(13579.0*(1/358.15 - 1/tk))}
+.param vt  = {1.0791*8.617e-5*tk}
+.param i85 = {a_um2*5.511e-15 + p_um*1.141e-14}
+
 * leakage, well to substrate
 * Forward bias grows linearly past 20 thermal voltages, so that a Newton step
 * far into it stays finite; the exponential there stalled the operating point
 * of stb_cm at ss_cold.
-bleak well sub i=(a_um2*5.511e-15*pow((temper+273.15)/358.15,3.5612)*exp(13003.3*(1/358.15-1/(temper+273.15)))+p_um*1.141e-14*pow((temper+273.15)/358.15,5.1956)*exp(13579.0*(1/358.15-1/(temper+273.15))))*(1-(-v(well,sub)/(1.0791*8.617e-5*(temper+273.15)) < 20 ? exp(-v(well,sub)/(1.0791*8.617e-5*(temper+273.15))) : exp(20)*(-v(well,sub)/(1.0791*8.617e-5*(temper+273.15))-19)))
+bleak well sub i=(a_um2*5.511e-15*{fa} + p_um*1.141e-14*{fp})*(1 - (-v(well,sub)/{vt} < 20 ? exp(-v(well,sub)/{vt}) : exp(20)*(-v(well,sub)/{vt} - 19)))
 
 * shot noise of the 85 C leakage, 4kT/R = 2qI
-rshot well sub {2*8.617e-5*358.15/(a_um2*5.511e-15 + p_um*1.141e-14)}
-rnull well sub {-2*8.617e-5*358.15/(a_um2*5.511e-15 + p_um*1.141e-14)} noisy=0
+rshot well sub {2*8.617e-5*358.15/i85}
+rnull well sub {-2*8.617e-5*358.15/i85} noisy=0
 
 * junction capacitance
 cj   well sub {a_um2*0.0596f + p_um*0.461f}

@@ -1,9 +1,10 @@
 * ------------------------------------------------------------------------------
-* wire_loads.spice   Estimated wire capacitance of schematic-only blocks
+* wire_loads.spice   Estimated wire capacitance between the blocks
 * ------------------------------------------------------------------------------
 
-* Only the wires between blocks are estimated here; the nets inside the drawn
-* fc_ota and cmfb come from their extracted layouts. Each element reaches its
+* Only the wires between blocks are estimated here, since the top level is not
+* drawn; the nets inside the four drawn blocks come from their extracted
+* layouts. Each element reaches its
 * net by hierarchical name, so the block files that LVS compares stay free of
 * them. The estimates take 0.1 fF/um of met1-met2 wire over substrate, at the
 * lengths that a compact floorplan gives.
