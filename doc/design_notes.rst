@@ -583,9 +583,6 @@ wide, 0.05% over its 160 um, because a finger's width must stay on Magic's
 a start-up of 12.4 us at ss_cold. With the drawn block's 1.5 pF of wiring on
 the bias lines, the wake after pd reads 16.7 us at ss_cold against 15.1 us on
 the schematic (power_down bench, last whole sign-off runs), inside its 20 us.
-The bias_unit_width fault now patches the floorplan with the schematic, since
-the script's own check stops a drawing whose finger count differs from the
-schematic's.
 
 1.46 Feedback network drawn
 ---------------------------
