@@ -657,8 +657,8 @@ which the n-well diodes of the summing nodes break at 85 C. These remain open:
    bring the noise within its row (1.44); no drawable well brings vsum within
    50 mV with the five-pair stack.
 4. With all four blocks extracted, `.ci/run` took 13 min 28 s (commit
-   e789683) and 14 min 46 s (commit 9abb3ff), against 11 min 23 s with two
-   blocks drawn: the doofold rows went from 454 s to 604 s. The margin to
+   e789683) and 14 min 46 s (commits 9abb3ff and bce5133), against 11 min 23 s with two
+   blocks drawn: the doofold rows went from 454 s to 607 s. The margin to
    15 min is small.
 
 3. Crossings

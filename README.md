@@ -114,7 +114,7 @@ The planted faults feedback_polarity (the OTA's outputs wired the other way roun
 
 The four blocks take 197587 um2. The input-referred noise at codes 01, 10 and 11 is 17.8, 26.6 and 53.1 uVrms at tt and 20.5, 30.6 and 61.2 uVrms at ff_hot (noise bench, printed only, no row); at tt it carries the well's 85 C shot noise, an overstatement. `make crossings` ran op and step at ten crossings of supply, temperature, passives and the sf and fs process skews, and the step with the reference at 9 and 11 uA at ss_cold and ff_hot, on the driver with fc_ota and cmfb drawn; every row held except the output common mode over 30 mismatch samples at sf, -20 C, 0.7969 V against its own 0.797 V limit, which stands in signoff/pending (doc/design_notes.rst, section 3). It was not run again after bias_gen and the feedback network were drawn.
 
-signoff/pending, which CI prints, holds three open rows. Two are rows of signoff/doofold.toml that the n-well diodes of the summing nodes break at 85 C: each summing node sits 113 mV under the output common mode against the own 50 mV row (three attempts in doc/attempts/vsum-*.md), and the well leakage's shot noise takes the input noise to 15.39 uVrms at ff_hot against the specification's 15 uVrms (one attempt, doc/attempts/noise-1.md). An nfet on the summing node instead would leak more, since the kit's minimal n+ junction passes 0.28 pA at 85 C; one device per summing-node well, with the reset acting through the pseudo-resistors' gates, read 14.46 uVrms and 65 mV at ff_hot in a run with that smaller well's diode alone (design notes, 1.44). The third is the crossing row above, with three attempts. The last `.ci/run` (commit 9abb3ff, the same circuit and benches as 3e544e3, with the same figures) exited 0 in 14 min 46 s on 8 cores: doofold's rows took 604 s and its three faults 234 s, against 454 s and 178 s with two blocks drawn. doc/datasheet.rst gives every figure with its source, the modes, the model's fitted parameters at each corner, the swing under mismatch, the area and the sizing.
+signoff/pending, which CI prints, holds three open rows. Two are rows of signoff/doofold.toml that the n-well diodes of the summing nodes break at 85 C: each summing node sits 113 mV under the output common mode against the own 50 mV row (three attempts in doc/attempts/vsum-*.md), and the well leakage's shot noise takes the input noise to 15.39 uVrms at ff_hot against the specification's 15 uVrms (one attempt, doc/attempts/noise-1.md). An nfet on the summing node instead would leak more, since the kit's minimal n+ junction passes 0.28 pA at 85 C; one device per summing-node well, with the reset acting through the pseudo-resistors' gates, read 14.46 uVrms and 65 mV at ff_hot in a run with that smaller well's diode alone (design notes, 1.44). The third is the crossing row above, with three attempts. The last `.ci/run` (commit bce5133, the same circuit and benches as 3e544e3, with the same figures) exited 0 in 14 min 46 s on 8 cores: doofold's rows took 607 s and its three faults 232 s, against 454 s and 178 s with two blocks drawn. doc/datasheet.rst gives every figure with its source, the modes, the model's fitted parameters at each corner, the swing under mismatch, the area and the sizing.
 
 ## 3. Use
 
