@@ -46,9 +46,9 @@ opposite output.
   rst, pd -----> [          ] --> pup --> reset paths in feedback
   gain1, gain0, pd ---------------------> gain banks, output pulls in feedback
 
-The blocks and their views are listed below. fc_ota and cmfb are drawn; bias_gen
-and the feedback network stay schematic, as the specification allows for the
-capacitors and pseudo-resistors.
+The blocks and their views are listed below. All four blocks are drawn by Magic
+Tcl scripts from the kit's device generators, and every figure of the driver is
+simulated with their extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -65,11 +65,11 @@ capacitors and pseudo-resistors.
      - Lifted sense followers, replica, error amplifier, integrating trim,
        power-down pull on vcmc
    * - bias_gen
-     - netlist/bias_gen.spice
+     - netlist/bias_gen.spice, layout/bias_gen.tcl
      - Wide-swing cascode bias, power-up and reset timer, power-down
        shunts and the wake assist on vbp
    * - feedback
-     - netlist/feedback.spice
+     - netlist/feedback.spice, layout/feedback.tcl
      - Input, feedback and feed-forward MIM capacitors, pseudo-resistors,
        reset paths, gain banks with their transmission gates, power-down
        output pulls

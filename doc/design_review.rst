@@ -519,3 +519,9 @@ runs are `make crossings`.
        happens if not
      - Datasheet, section 8; the power_down bench keeps the reference on
        and counts only the vdd current
+   * - 44
+     - Datasheet said two drawn blocks stay schematic
+     - Section 2 listed no layout for bias_gen and feedback
+     - minor
+     - Section 2's sentence and table name all four layouts
+     - Datasheet and README block tables read side by side
